@@ -1,0 +1,3 @@
+* nvc
+.subckt nvc pa pb vrec gnd
+.ends
