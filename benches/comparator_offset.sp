@@ -1,0 +1,48 @@
+zc_comparator offset and ZVC threshold, slow ramps
+
+* SUPPLIES AND BIAS
+VOUT vout 0 {vdd}
+VBIAS vbias 0 {vdd}
+IBIAS vbias ibias 100n
+XBIAS ibias vbias 0 ib ib_pd ib_ps bias_mirror
+VPD vbias ib_pd 0
+VPS vbias ib_ps 0
+
+* STIMULUS
+VEN en_drive 0 PWL(0 0 200n 0 220n {vdd})
+REN en_drive en 1k
+* Down at 1 mV/us through the ZVC threshold, a step back to -10 mV with zc high, then up at 0.5 mV/us through 0.
+VX vx_drive 0 PWL(0 20m 3u 20m 103u -80m 105u -80m 106u -10m 110u -10m 150u 10m)
+RX vx_drive vx 1
+
+* DEVICE UNDER TEST
+XDUT vx vout 0 ib en zc zc_comparator
+CLOAD zc 0 30f
+
+.control
+set num_threads=1
+save v(vx) v(zc) v(vout)
+tran 20n 150u
+let half = v(vout)[0]/2
+
+let zvc_time = -1
+let zcc_time = -1
+meas tran zvc_time when v(zc)=$&half rise=1 from=3u to=105u
+meas tran zcc_time when v(zc)=$&half fall=1 from=110u
+
+if zvc_time > 0
+  meas tran zvc_vx find v(vx) at=$&zvc_time
+  let zvc_mv = zvc_vx*1000
+  echo "zvc_threshold_mv = $&zvc_mv"
+else
+  echo "zvc_threshold_mv = 1000"
+end
+if zcc_time > 0
+  meas tran zcc_vx find v(vx) at=$&zcc_time
+  let zcc_mv = zcc_vx*1000
+  echo "offset_mv = $&zcc_mv"
+else
+  echo "offset_mv = 1000"
+end
+.endc
+.end

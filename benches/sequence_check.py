@@ -1,0 +1,108 @@
+"""Phase order and short-circuit length from the sequence bench's records."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CLOCK = 32e-6
+RESET_END = 1.1e-6
+CYCLE = ["SC", "OC", "EXT", "TR"]
+COLUMNS = ["s0", "s1", "in_sc", "vout", "code", "vrec"]
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_record(path):
+    """wrdata writes a time column before every vector; returns time and named columns."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RecordError(f"{path}: {error}") from error
+    if data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 2:
+        raise RecordError(f"{path}: expected {2 * len(COLUMNS)} columns, found {data.shape[1]}")
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: values that are not numbers")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise RecordError(f"{path}: time runs backwards")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
+
+
+def states(time, columns):
+    """Phase intervals (name, start, end) decoded from the Gray-coded latches."""
+    half = columns["vout"] / 2
+    s0 = columns["s0"] > half
+    s1 = columns["s1"] > half
+    codes = np.where(s1, np.where(s0, 2, 3), np.where(s0, 1, 0))
+    intervals = []
+    start = 0
+    for index in range(1, len(codes) + 1):
+        if index == len(codes) or codes[index] != codes[start]:
+            intervals.append((CYCLE[codes[start]], time[start], time[index - 1]))
+            start = index
+    return intervals
+
+
+def in_order(intervals, settle=RESET_END):
+    """True when, after the reset, the phases start in SC and follow the cycle."""
+    kept = [interval for interval in intervals if interval[2] >= settle]
+    if not kept or kept[0][0] != "SC":
+        return False, kept
+    for previous, current in zip(kept, kept[1:]):
+        if CYCLE.index(current[0]) != (CYCLE.index(previous[0]) + 1) % 4:
+            return False, kept
+    return True, kept
+
+
+def sc_errors(intervals, code, end_time):
+    """Error of every complete SC against (code + 1) clocks, in clocks."""
+    errors = []
+    for position, (name, start, end) in enumerate(intervals):
+        if name != "SC" or position + 1 >= len(intervals) or end >= end_time:
+            continue
+        following_start = intervals[position + 1][1]
+        errors.append(abs((following_start - start) - (code + 1) * CLOCK) / CLOCK)
+    return errors
+
+
+def judge(folder):
+    reset_time, reset_columns = read_record(folder / "sequence_reset.txt")
+    code = int(round(float(np.median(reset_columns["code"]))))
+    reset_intervals = states(reset_time, reset_columns)
+    ordered, kept = in_order(reset_intervals)
+    full_cycles = ordered and [name for name, _, _ in kept[:9]] == CYCLE * 2 + ["SC"]
+    errors = sc_errors(kept, code, reset_time[-1])
+
+    forbidden_ok = True
+    for name in ("sequence_from_tr.txt", "sequence_from_ext.txt"):
+        time, columns = read_record(folder / name)
+        ordered_start, _ = in_order(states(time, columns))
+        forbidden_ok = forbidden_ok and ordered_start
+
+    if not errors:
+        raise RecordError("no complete short circuit in the reset run")
+    return {
+        "phases_in_order": int(bool(full_cycles) and forbidden_ok),
+        "sc_error_clocks": max(errors),
+        "sc_count": len(errors),
+        "phase_count": len(kept),
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = judge(folder)
+    except RecordError as error:
+        print(f"sequence_check: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

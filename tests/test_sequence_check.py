@@ -1,0 +1,97 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("sequence_check", ROOT / "benches" / "sequence_check.py")
+sequence_check = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(sequence_check)
+
+CLOCK = sequence_check.CLOCK
+LEVELS = {"SC": (0, 0), "OC": (1, 0), "EXT": (1, 1), "TR": (0, 1)}
+
+
+def write_record(path, phases, code=64, vout=2.5, step=1e-6):
+    """phases: list of (name, duration); writes a record in wrdata's layout."""
+    rows = []
+    time = 0.0
+    for name, duration in phases:
+        s0, s1 = LEVELS[name]
+        for _ in range(max(2, int(round(duration / step)))):
+            rows.append((time, s0 * vout, s1 * vout))
+            time += step
+    table = []
+    for time, s0, s1 in rows:
+        values = [s0, s1, 0.0, vout, float(code), 0.0]
+        line = []
+        for value in values:
+            line += [time, value]
+        table.append(line)
+    np.savetxt(path, np.array(table))
+
+
+def good_cycle(code, sc_length=None):
+    sc = sc_length if sc_length is not None else (code + 1) * CLOCK
+    half = [("SC", sc), ("OC", 7e-3), ("EXT", 3e-6), ("TR", 2e-6)]
+    return half * 2 + [("SC", 100e-6)]
+
+
+def make_folder(tmp_path, reset_phases, code=64, forbidden=None):
+    write_record(tmp_path / "sequence_reset.txt", reset_phases, code)
+    start = forbidden or [("TR", 0.5e-6), ("SC", 200e-6)]
+    write_record(tmp_path / "sequence_from_tr.txt", start, code)
+    write_record(tmp_path / "sequence_from_ext.txt", start, code)
+    return tmp_path
+
+
+def test_good_sequence_passes(tmp_path):
+    figures = sequence_check.judge(make_folder(tmp_path, good_cycle(64)))
+    assert figures["phases_in_order"] == 1
+    assert figures["sc_error_clocks"] < 0.1
+    assert figures["sc_count"] == 2
+
+
+def test_swapped_phases_fail(tmp_path):
+    phases = good_cycle(64)
+    phases[2], phases[3] = phases[3], phases[2]
+    assert sequence_check.judge(make_folder(tmp_path, phases))["phases_in_order"] == 0
+
+
+def test_missing_second_half_cycle_fails(tmp_path):
+    phases = good_cycle(64)[:5]
+    assert sequence_check.judge(make_folder(tmp_path, phases))["phases_in_order"] == 0
+
+
+def test_forbidden_start_that_stays_in_transfer_fails(tmp_path):
+    folder = make_folder(tmp_path, good_cycle(64), forbidden=[("TR", 200e-6)])
+    assert sequence_check.judge(folder)["phases_in_order"] == 0
+
+
+def test_short_circuit_twice_too_long_is_seen(tmp_path):
+    figures = sequence_check.judge(make_folder(tmp_path, good_cycle(0, sc_length=2 * CLOCK), code=0))
+    assert figures["sc_error_clocks"] == pytest.approx(1.0, abs=0.1)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.7), (0.7, 0.2)])
+def test_worst_short_circuit_in_either_order(tmp_path, first, second):
+    code = 10
+    half = [("OC", 7e-3), ("EXT", 3e-6), ("TR", 2e-6)]
+    phases = [("SC", (code + 1 + first) * CLOCK)] + half + [("SC", (code + 1 - second) * CLOCK)] + half + [("SC", 1e-4)]
+    figures = sequence_check.judge(make_folder(tmp_path, phases, code=code))
+    assert figures["sc_error_clocks"] == pytest.approx(0.7, abs=0.05)
+
+
+def test_missing_record_fails(tmp_path):
+    make_folder(tmp_path, good_cycle(64))
+    (tmp_path / "sequence_from_ext.txt").unlink()
+    with pytest.raises(sequence_check.RecordError):
+        sequence_check.judge(tmp_path)
+
+
+def test_garbled_record_fails(tmp_path):
+    make_folder(tmp_path, good_cycle(64))
+    (tmp_path / "sequence_reset.txt").write_text("0 1 2\nnot numbers\n")
+    with pytest.raises(sequence_check.RecordError):
+        sequence_check.judge(tmp_path)

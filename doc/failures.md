@@ -1,0 +1,36 @@
+# Design failures
+
+Each entry gives what failed, the cause and the fix. Figures name the bench and corner that showed them.
+
+## Level shifters inverted (power_stage, first cut)
+The core-to-vout shifter took its output from the side that the input pulls low, so sc_done arrived inverted and the phase latches never left SC in the first whole-circuit run. Fixed by taking the output from the other side of the cross-coupled pair.
+
+## Harvester start state lost in the operating point (benches)
+With the Cm voltage given as an initial condition, the operating point left Cm at the source's instantaneous value and the first peak came out at 0.93 V instead of 2.8 V. A uic start instead stopped on its first step. Fixed in benches/board.inc: the operating point runs with Cm at the source's value and a series source steps in the difference within 1 us, which moves the 1932 H branch current by nanoamperes.
+
+## M1 and M2 on together at EXT entry (power_stage)
+M1 was pulled down as soon as EXT was decoded while M2's gate was still high, so vrec saw M1 and M2 in series to ground, and the transient stopped at the EXT entry. Fixed by letting M1's pull-down start only once M2's gate has been sensed low.
+
+## Floating bias-mirror outputs (zc_comparator, power_sense)
+Both blocks cut their ib diode while idle, which left the bias mirror's output drain floating near 0 V with only femtoamperes defining it. Whole-circuit transients stopped with "timestep too small" at unrelated events while this node was present. Fixed by grounding ib through a small NMOS while the block is idle.
+
+## Latches flipping inside one accepted time step (power_stage, power_sense, peak_detector)
+The phase latches flipped from TR to SC in one 5 ns step with no input moving, which ended TR at 27 mA and dumped the inductor energy into M2 and M4. The same artefact made the peak detector's first latches flip in about one run in four. Cause: a latch node swings 2.5 V on about 2 fF (5 fC), below ngspice's default chgtol of 10 fC, so the truncation-error check never rejected the step. A chgtol of 1e-16 stopped the flips but made the time step collapse ("cause unrecorded") while the peak detector's nanoampere nodes moved, at the same instant for every other option tried. Fixed in the circuits instead: every static latch node (phase latches, shifter pairs, held latches) carries about 24 fF of MIM, and the decks keep the default chgtol. The peak detector had already been redrawn without latches before the cause was found.
+
+## First peak-detector cut fired at arming (peak_detector)
+A floating node inside a gate stack shared its charge with the latch input when arm rose, so pk fired at once. Fixed by placing the input that settles first next to ground in every stack.
+
+## Slow power-sense decisions (power_sense)
+The strobed comparator took 4 to 6 us to decide 1.6 mV because its bias node was charged from 25 nA through large mirror gates. Fixed with shorter mirror gates and a 400 nA tail while strobed (power_sense bench: 0.5 mV decided within 2 us at typ, slow and fast).
+
+## Comparator start-up and ZCC accuracy (zc_comparator)
+- A zc pulse at enable at typ and slow, because the second-stage load came on before stage 1 had settled. Fixed with an RC delay on the later stages' bias.
+- A 12 mV ZCC error at slow_high with a 15 mV/us ramp, because stage 1 sat at its rail. Fixed by clamping stage 1 with a resistor to its load gate.
+- Stage 1's pole near 400 kHz from the Miller capacitance of stage 2. Fixed by taking stage 2's output from the load-gate side.
+
+## Logic tests that missed their own cases (rtl tests)
+- A tracking check read case 1 as worse, because a 129-clock SC plus a 300-clock OC gave an interval over 340 clocks. The test now keeps SC entries 300 clocks apart.
+- The reset test missed the reset entirely, because rst_n started at 0 and the asynchronous reset saw no edge. rst_n now starts unknown and is then driven low.
+
+## First SC after reset lasted one clock (ssece_ctrl)
+The counter took its length from the code register, which resets to 0 and loads code_in one clock later, so the SC that runs when reset ends lasted one clock at every code and the first whole-circuit OC started 2 ms early. Fixed by counting from code_in itself while the search is off. The code output still follows code_in one clock later.
