@@ -57,5 +57,5 @@ CCO5 code5 0 20f
 CCO6 code6 0 20f
 CCO7 code7 0 20f
 
-* rshunt gives the operating point a path on the switched nodes of the power stage
-.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt (10 pA/V) and gmin let the operating point and the switching events converge
+.options method=gear reltol=1e-4 rshunt=1e11 gmin=1e-10

@@ -69,23 +69,15 @@ def sc_errors(intervals, code, end_time):
 
 
 def judge(folder):
-    reset_time, reset_columns = read_record(folder / "sequence_reset.txt")
-    code = int(round(float(np.median(reset_columns["code"]))))
-    reset_intervals = states(reset_time, reset_columns)
-    ordered, kept = in_order(reset_intervals)
+    time, columns = read_record(folder / "sequence_record.txt")
+    code = int(round(float(np.median(columns["code"]))))
+    ordered, kept = in_order(states(time, columns))
     full_cycles = ordered and [name for name, _, _ in kept[:9]] == CYCLE * 2 + ["SC"]
-    errors = sc_errors(kept, code, reset_time[-1])
-
-    forbidden_ok = True
-    for name in ("sequence_from_tr.txt", "sequence_from_ext.txt"):
-        time, columns = read_record(folder / name)
-        ordered_start, _ = in_order(states(time, columns))
-        forbidden_ok = forbidden_ok and ordered_start
-
+    errors = sc_errors(kept, code, time[-1])
     if not errors:
-        raise RecordError("no complete short circuit in the reset run")
+        raise RecordError("no complete short circuit in the record")
     return {
-        "phases_in_order": int(bool(full_cycles) and forbidden_ok),
+        "phases_in_order": int(bool(full_cycles)),
         "sc_error_clocks": max(errors),
         "sc_count": len(errors),
         "phase_count": len(kept),

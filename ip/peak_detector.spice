@@ -7,9 +7,13 @@ XMPB ib ib vout vout sg13_hv_pmos w=5u l=8u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10
 
 * SLOPE SENSE
 * Cd turns the slope of vrec into a current into x, and the peak is where it crosses zero.
-* The extraction drives x to about -0.6 V. MP1 recharges it within 0.5 ms, which is before
-* vrec can reach the 0.4 V arm level.
-XCD vrec x cap_cmim w=58u l=58u
+* 50 pF gives about 0.6 nA at the 12 V/s that vrec falls 0.1 ms after a 2.8 V peak, so the
+* mirrors trip on a clear signal. The extraction drives x to about -0.6 V; while arm is low
+* a switch holds x at a replica of its own bias point, so every OC starts settled.
+XCD vrec x cap_cmim w=183u l=183u
+XMPR xr ib vout vout sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNR xr xr gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRX x armn xr gnd sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP1 x ib vout vout sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN1 x x gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP2 y ib vout vout sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -73,6 +77,7 @@ XMN18 pk fire_n gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u
 * WIRE LOADS
 * estimates, about 0.1 fF per um of Metal1
 CWX x gnd 5f
+CWXR xr gnd 2f
 CWY y gnd 2f
 CWW w gnd 2f
 CWTAP tap gnd 5f

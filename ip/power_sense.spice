@@ -47,15 +47,18 @@ XCHELDA held_a gnd cap_cmim w=4u l=4u
 XCHELDNA held_n_a gnd cap_cmim w=4u l=4u
 XCHELDB held_b gnd cap_cmim w=4u l=4u
 XCHELDNB held_n_b gnd cap_cmim w=4u l=4u
-* held_a is a NOR latch set by pk and cleared while track_a is low, and
-* switch_a = track_a AND NOT held_a
+* held_a is a latch set by pk while track_a is high and cleared while track_a is low, and
+* switch_a = track_a AND NOT held_a. Gating the set with track keeps the idle latch out of
+* the set-and-clear state at every peak.
 XMPHA1 nha1 held_n_a vout vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPHA2 held_a track_a_hv_n nha1 vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNHA1 held_a track_a_hv_n gnd gnd sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNHA2 held_a held_n_a gnd gnd sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPHA3 nha3 held_a vout vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPHA4 held_n_a pk nha3 vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNHA3 held_n_a pk gnd gnd sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPHA7 held_n_a track_a_hv nha3 vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNHA3 held_n_a pk nsa gnd sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNHA7 nsa track_a_hv gnd gnd sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNHA4 held_n_a held_a gnd gnd sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPHA5 nha5 held_a vout vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPHA6 switch_a track_a_hv_n nha5 vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -69,7 +72,9 @@ XMNHB1 held_b track_b_hv_n gnd gnd sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0
 XMNHB2 held_b held_n_b gnd gnd sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPHB3 nhb3 held_b vout vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPHB4 held_n_b pk nhb3 vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNHB3 held_n_b pk gnd gnd sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPHB7 held_n_b track_b_hv nhb3 vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNHB3 held_n_b pk nsb gnd sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNHB7 nsb track_b_hv gnd gnd sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNHB4 held_n_b held_b gnd gnd sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPHB5 nhb5 held_b vout vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPHB6 switch_b track_b_hv_n nhb5 vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

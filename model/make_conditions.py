@@ -43,7 +43,7 @@ def main(output):
         f"* search drive: {TARGET_PEAK} V settled peak at the {FREQUENCY:g} Hz optimum, code {best}",
         f".param drive_rated={rated:.6g} drive_search={search:.6g} optimum_52={best}",
     ]
-    for code in (0, 64):
+    for code in (0, 32, 64):
         lines += start_lines(f"rated_c{code}", unit, code, rated)
     for code in (96, 128, 192, 224):
         lines += start_lines(f"search_c{code}", unit, code, search)

@@ -38,11 +38,8 @@ def good_cycle(code, sc_length=None):
     return half * 2 + [("SC", 100e-6)]
 
 
-def make_folder(tmp_path, reset_phases, code=64, forbidden=None):
-    write_record(tmp_path / "sequence_reset.txt", reset_phases, code)
-    start = forbidden or [("TR", 0.5e-6), ("SC", 200e-6)]
-    write_record(tmp_path / "sequence_from_tr.txt", start, code)
-    write_record(tmp_path / "sequence_from_ext.txt", start, code)
+def make_folder(tmp_path, phases, code=64):
+    write_record(tmp_path / "sequence_record.txt", phases, code)
     return tmp_path
 
 
@@ -64,9 +61,14 @@ def test_missing_second_half_cycle_fails(tmp_path):
     assert sequence_check.judge(make_folder(tmp_path, phases))["phases_in_order"] == 0
 
 
+def test_forbidden_start_that_resets_passes(tmp_path):
+    phases = [("TR", 0.5e-6)] + good_cycle(64)
+    assert sequence_check.judge(make_folder(tmp_path, phases))["phases_in_order"] == 1
+
+
 def test_forbidden_start_that_stays_in_transfer_fails(tmp_path):
-    folder = make_folder(tmp_path, good_cycle(64), forbidden=[("TR", 200e-6)])
-    assert sequence_check.judge(folder)["phases_in_order"] == 0
+    phases = [("TR", 5e-6)] + good_cycle(64)
+    assert sequence_check.judge(make_folder(tmp_path, phases))["phases_in_order"] == 0
 
 
 def test_short_circuit_twice_too_long_is_seen(tmp_path):
@@ -85,13 +87,13 @@ def test_worst_short_circuit_in_either_order(tmp_path, first, second):
 
 def test_missing_record_fails(tmp_path):
     make_folder(tmp_path, good_cycle(64))
-    (tmp_path / "sequence_from_ext.txt").unlink()
+    (tmp_path / "sequence_record.txt").unlink()
     with pytest.raises(sequence_check.RecordError):
         sequence_check.judge(tmp_path)
 
 
 def test_garbled_record_fails(tmp_path):
     make_folder(tmp_path, good_cycle(64))
-    (tmp_path / "sequence_reset.txt").write_text("0 1 2\nnot numbers\n")
+    (tmp_path / "sequence_record.txt").write_text("0 1 2\nnot numbers\n")
     with pytest.raises(sequence_check.RecordError):
         sequence_check.judge(tmp_path)

@@ -1,0 +1,112 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by readers who had no part in it. They worked cases by hand and with small models of the bench harvester. The table keeps each serious finding, its severity, the fix and the run or test that covers it today. Where nothing covers a finding yet, the row says so and why.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Windows of one or two periods read the immediate effect of a code change (96 to 128 at 52 Hz lowers the next four peaks although the settled peak rises by 11 %), so the search stalls near 55 % of the optimum.
+     - high
+     - Decisions compare settled peaks only. W = 16 is the default, W of 1, 4 and 8 stay selectable.
+     - Not covered yet: calibration_52 and calibration_56 need the model, which is not built. The window lengths themselves are checked in tests/rtl (tb_search).
+   * - 2
+     - The tracking bench could not show tracking within a transistor run of sensible length.
+     - medium
+     - Each case starts from the settled harvester at the new code with the older hold preset to the settled peak of the previous code, and one decision is judged.
+     - tracking bench, cases 1 and 2 (row tracking).
+   * - 3
+     - From 240 going up the saturated move reads worse and the two reversal rules cancel, so the code sits at 255.
+     - high
+     - At a bound the step reverses, halves and moves inward in the same decision, counted once.
+     - tests/rtl/tb_bounds.sv: 240 going up and 16 going down (Icarus).
+   * - 4
+     - At 56 Hz codes above about 215 leave peaks below the nvc threshold, a peak is skipped, and the search parks at 255.
+     - high
+     - The logic times the interval between SC entries and a window holding one over 340 clocks is worse.
+     - tests/rtl/tb_skip.sv (340 and 341 clocks, both window positions). The model part is not built yet.
+   * - 5
+     - A downward code step lifts the next peaks above 3.0 V (7.5 V for a code_in change from 189 to 0).
+     - high
+     - The peak detector also fires at vrec of about 2.9 V (early extraction).
+     - peak_detector bench (threshold_v per corner) and the highest vrec printed by the extraction, sequence and tracking benches. The threshold has no reference yet (second review, case 2).
+   * - 6
+     - A minimum HV switch on 2 pF droops about 0.29 V over 308 ms at 70 C, so every decision reads better.
+     - high
+     - About 50 pF of MIM per hold behind a 0.3/10 um HV switch, the tracking hold as the divider's lower capacitor.
+     - power_sense bench, droop_mv_a and droop_mv_b at every corner (fast: -0.23 mV over 308 ms).
+   * - 7
+     - A static sense error of -1 % holds the search at code 22 for every W.
+     - high
+     - First step 64, two strobes with swapped inputs per decision (a split counts as worse), 0.5 % static budget.
+     - tests/rtl/tb_swap.sv (a comparator stuck high never makes a window better); power_sense bench (up_1 and up_2 in both orders). Calibration at the sense offset and at 3 sigma needs the model, not built yet.
+   * - 8
+     - M1's weak pull-up could not turn it off, so M2 stayed off through TR.
+     - high
+     - A one-shot NMOS pull-up from vout at ZVC; M2 waits only a few gate delays.
+     - extraction bench.
+   * - 9
+     - With its gate at vout, M1 conducted in OC at vout = 1.6 V and clamped the peak.
+     - high
+     - A weak PMOS keeper holds M1's gate at vrec through SC and OC.
+     - extraction bench at slow and slow_hot. The switch-network leakage run is not built yet.
+   * - 10
+     - Latches that start in TR with zc low, or in EXT and TR together, drain the storage.
+     - high
+     - Gray-coded phase latches on vout (no state has M1 with M2 or M3 with M4), a vout-domain reset from rst_n and a power-on circuit, level exits after blanking.
+     - sequence bench: from reset and from latches started in TR and in EXT.
+   * - 11
+     - R(M2) falls to about 0.5 ohm at 3.3 V, so the ZCC error exceeds 15 % of the peak at fast.
+     - high
+     - M2 sized for 1 ohm at fast with a vout gate drive (about 1.7 ohm at slow), 1 mV offset sigma as the comparator target, corner slow_high.
+     - zcc_residual at five corners (extraction bench). The fixed gate level and the 30-seed zcc_residual run are not built yet.
+   * - 12
+     - 50 mm of off HV width leaks about 1.3 uA from vrec at 70 C, and a wide M3 leaks from the storage for most of every half-cycle.
+     - medium
+     - Efficiency counted through M3 from peak to peak, M3 at 5 mm for about 45 nA at fast.
+     - extraction bench at fast. The switch-network leakage run is not built yet.
+   * - 13
+     - Swapping the power-sense inputs changed no model figure, so the planted fault could not be caught.
+     - medium
+     - The model takes the decision sign and offset from a block run with two known levels in both orders.
+     - Not covered yet: the model and the planted faults are not built.
+
+Second review of the plan
+-------------------------
+
+Four further cases were raised by reading the plan and the specification. Each is kept below in our own words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Case
+     - Status
+     - Where it stands
+   * - 1
+     - A 2.9 V early-extraction level lies inside the allowed steady range. At 53 Hz and code 164 the search drive gives about 2.93 V, extraction then comes before the peak, the following short circuits end early, and the amplitude collapses and restarts.
+     - still open
+     - The drawn threshold measures 2.91 V (fast) to 3.15 V (slow_high) in the peak_detector bench, so it is above 3.0 V at every corner but fast. The rule for the next cut is a threshold between 3.0 V and the device limit at every corner, and a model calibration run near 53 Hz with the largest steady peak, both listed in signoff/pending.
+   * - 2
+     - Nothing in the IP defines the early-extraction level, so a junction or threshold voltage sets it and temperature alone moves it by about 0.6 V.
+     - still open
+     - The first cut uses the gate voltage of a long NMOS at a chosen current density, and the bench shows a 0.24 V spread over the five corners. A temperature-compensated reference with its own power and start-up rows is listed in signoff/pending.
+   * - 3
+     - Extraction takes vrec to 0 V after the hold switch has opened, the 10 pF upper capacitor drives the tap about 2 V below ground, and both holds lose charge through their switches.
+     - fixed
+     - The tap is grounded right after the hold switch opens (break before make, 2 to 8 ns after it in the power_sense bench) and before M1 turns on. The power_sense bench includes the vrec fall and reads a hold step below its resolution and a tap minimum of -13 to -37 mV.
+   * - 4
+     - The short circuit starts asynchronously to the clock and ends on an edge, so its length varies by up to one clock between half-cycles, which doubles the random decision error. in_sc also has no synchroniser.
+     - still open
+     - The counter samples in_sc with one flop and counts the first edge as clock 1, so every SC lasts between code and code + 1 clocks. The faster clock with a prescaler restarted at SC entry, and the phase variation in the model, are listed in signoff/pending.

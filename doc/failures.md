@@ -34,3 +34,9 @@ The strobed comparator took 4 to 6 us to decide 1.6 mV because its bias node was
 
 ## First SC after reset lasted one clock (ssece_ctrl)
 The counter took its length from the code register, which resets to 0 and loads code_in one clock later, so the SC that runs when reset ends lasted one clock at every code and the first whole-circuit OC started 2 ms early. Fixed by counting from code_in itself while the search is off. The code output still follows code_in one clock later.
+
+## Whole-circuit transients stopping at the peak detector's trip (peak_detector, power_sense)
+Every whole-circuit run stopped with "timestep too small" within microseconds of the peak detector's trip or of pk rising, at typ, whatever the integration method, tolerances, maximum step or shunt conductances. Three causes were found by swapping one block at a time:
+- Schmitt stages added behind the detector's current-starved outputs made the step collapse at the trip ("cause unrecorded"). They were removed again.
+- A 5 pF slope capacitor gave only about 60 pA of signal 0.1 ms after the peak, so the mirrors tripped on a sliver of current. It is now 50 pF, with x held at a replica of its bias point while arm is low (pk delay 0.19 ms at 2.8 V and 0.21 ms at 1.0 V at typ, peak_detector bench).
+- The power-sense held latches took pk as set while track was low, which held the idle latches in the set-and-clear state at every peak. The set is now gated by track.
