@@ -27,7 +27,7 @@ REXP expected_level 0 1meg
 set num_threads=1
 save v(xip.vrec) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(expected_level) v(xip.strobe) v(xip.xsns.hold_a) v(xip.xsns.hold_b)
-tran 2n 9.9m 0 10u
+tran 2n 10.4m 0 10u
 
 let vc = v(vcore)[0]
 let n = length(time) - 1
@@ -42,7 +42,7 @@ foreach node code0 code1 code2 code3 code4 code5 code6 code7
 end
 let want = v(expected_level)[0]
 meas tran vrec_max max v(xip.vrec)
-meas tran newer_v max v(xip.xsns.hold_a) from=9.7m to=9.9m
+meas tran newer_v max v(xip.xsns.hold_a) from=10.2m to=10.4m
 let older = v(xip.xsns.hold_b)[n]
 let right = 0
 if final = want
