@@ -68,9 +68,16 @@ def test_cosim_in_ngspice(tmp_path):
 
 def test_cosim_without_image_fails(tmp_path):
     # ngspice runs on with the logic absent when the image is missing
+    # and can also wait on the absent simulator; either way it must never report PASS
     deck = cosim_deck(tmp_path, tmp_path / "missing.vvp")
-    result = run([tool("ngspice"), "-b", str(deck)], cwd=tmp_path)
-    assert "PASS" not in result.stdout
+    try:
+        result = run([tool("ngspice"), "-b", str(deck)], cwd=tmp_path, timeout=60)
+    except subprocess.TimeoutExpired as stopped:
+        output = stopped.stdout or ""
+        output = output.decode() if isinstance(output, bytes) else output
+    else:
+        output = result.stdout
+    assert "PASS" not in output
 
 
 @pytest.mark.parametrize("case", [1, 2])
