@@ -1,15 +1,24 @@
 * bench models: harvester, inductor, storage
 
-* harvester equivalent: sine source, Lm, Rm, Cm in series, feeding Cp
+* harvester equivalent: sine source, Rm, Cm and Lm in series, driving the piezo's Cp
+* The mechanical branch is a loop of its own, tied to the piezo by a voltage and a current
+* source, with Lm made of a gyrator and a capacitor. A 1932 H inductor in the circuit matrix
+* left it ill-conditioned once a switching event cut the time step, and the run stopped.
 * A start state is taken right after a peak, where the mechanical current is zero, so only
 * Cm's voltage is carried over. The operating point leaves Cm at the source's value, and VCM
-* steps in the difference within 1 us, which moves the 1932 H branch current by nanoamperes.
+* steps in the difference within 1 us, which moves the branch current by nanoamperes.
 .subckt harvester pa pb amp=1 freq=52 phase=0 vcm=0
-VS ns pb SIN(0 {amp} {freq} 0 0 {phase})
-LM ns nl 1932
-RM nl nr 24.8k
-VCM nr nc PWL(0 0 1u {vcm-amp*sin(phase*3.141592653589793/180)})
-CM nc pa 5.04n
+VS m1 0 SIN(0 {amp} {freq} 0 0 {phase})
+RM m1 m3 24.8k
+VCM m3 m4 PWL(0 0 1u {vcm-amp*sin(phase*3.141592653589793/180)})
+CM m4 m5 5.04n
+VSENSE m5 m6 0
+EP m6 k1 pa pb 1
+* Lm = CL / g^2 with g = 1 mS
+G1 0 k2 k1 0 1m
+CL k2 0 1.932m
+G2 k1 0 k2 0 1m
+FP pb pa VSENSE 1
 CP pa pb 24n
 * 1 Gohm to ground gives the floating piezo a DC path for the operating point
 RPA pa 0 1g

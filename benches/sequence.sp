@@ -5,17 +5,11 @@ sequence: phase order and short-circuit length from reset, 52 Hz, 1.1 periods
 .include ip/ssece.spice
 .model ssece_ctrl_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/ssece_ctrl.vvp"])
 
-* The logic cannot be restarted inside one deck, so each run starts once. The run at code 64
-* starts with the phase latches in EXT, a forbidden power-up state; the others start from SC.
-* A start in TR is not run: its operating point would put about 0.4 A in the inductor.
 .param code=32 search=0 wsel=3
-.param start_s0={code==64 ? 1 : 0} start_s1={code==64 ? 1 : 0}
 XH pa pb harvester amp={drive_rated}
 + phase={code==0 ? rated_c0_phase : (code==64 ? rated_c64_phase : rated_c32_phase)}
 + vcm={code==0 ? rated_c0_vcm : (code==64 ? rated_c64_vcm : rated_c32_vcm)}
 .include benches/common_top.inc
-.ic v(xip.xps.s0)={vdd*start_s0} v(xip.xps.s0b)={vdd*(1-start_s0)}
-.ic v(xip.xps.s1)={vdd*start_s1} v(xip.xps.s1b)={vdd*(1-start_s1)}
 
 * the code as a voltage, so that the record carries it
 VCODE code_level 0 {code}

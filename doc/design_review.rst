@@ -64,7 +64,7 @@ Serious findings
      - Latches that start in TR with zc low, or in EXT and TR together, drain the storage.
      - high
      - Gray-coded phase latches on vout (no state has M1 with M2 or M3 with M4), a vout-domain reset from rst_n and a power-on circuit, level exits after blanking.
-     - sequence bench: from reset and from latches started in TR and in EXT.
+     - sequence bench from reset at code 0, 32 and 64. The starts from the forbidden states are not covered yet: a forced EXT start stopped at its first time step and a forced TR start is unphysical at the operating point, so both wait for a power-up transient (signoff/pending).
    * - 11
      - R(M2) falls to about 0.5 ohm at 3.3 V, so the ZCC error exceeds 15 % of the peak at fast.
      - high

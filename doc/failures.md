@@ -40,3 +40,6 @@ Every whole-circuit run stopped with "timestep too small" within microseconds of
 - Schmitt stages added behind the detector's current-starved outputs made the step collapse at the trip ("cause unrecorded"). They were removed again.
 - A 5 pF slope capacitor gave only about 60 pA of signal 0.1 ms after the peak, so the mirrors tripped on a sliver of current. It is now 50 pF, with x held at a replica of its bias point while arm is low (pk delay 0.19 ms at 2.8 V and 0.21 ms at 1.0 V at typ, peak_detector bench).
 - The power-sense held latches took pk as set while track was low, which held the idle latches in the set-and-clear state at every peak. The set is now gated by track.
+
+## Harvester inductor in the circuit matrix (benches)
+Runs that had survived every event stopped with "trouble with node xh.ns" (the node between the harvester's source and its 1932 H inductor) as soon as any switching event cut the time step. At a step of 1e-17 s the inductor's companion entry is about 2e20, so the matrix was ill-conditioned and the step could never recover. The mechanical branch is now a loop of its own, tied to the piezo by a voltage and a current source, with Lm made of a gyrator and a 1.932 mF capacitor.
