@@ -11,8 +11,8 @@ VPS vbias ib_ps 0
 * STIMULUS
 VEN en_drive 0 PWL(0 0 200n 0 220n {vdd})
 REN en_drive en 1k
-* Down at 1 mV/us through the ZVC threshold, a step back to -10 mV with zc high, then up at 0.5 mV/us through 0.
-VX vx_drive 0 PWL(0 20m 3u 20m 103u -80m 105u -80m 106u -10m 110u -10m 150u 10m)
+* Down at 1 mV/us to -180 mV, past the widest ZVC threshold of the mismatch runs, a step back to -10 mV with zc high, then up at 0.5 mV/us through 0.
+VX vx_drive 0 PWL(0 20m 3u 20m 203u -180m 205u -180m 206u -10m 210u -10m 250u 10m)
 RX vx_drive vx 1
 
 * DEVICE UNDER TEST
@@ -22,13 +22,13 @@ CLOAD zc 0 30f
 .control
 set num_threads=1
 save v(vx) v(zc) v(vout)
-tran 20n 150u
+tran 20n 250u
 let half = v(vout)[0]/2
 
 let zvc_time = -1
 let zcc_time = -1
-meas tran zvc_time when v(zc)=$&half rise=1 from=3u to=105u
-meas tran zcc_time when v(zc)=$&half fall=1 from=110u
+meas tran zvc_time when v(zc)=$&half rise=1 from=3u to=205u
+meas tran zcc_time when v(zc)=$&half fall=1 from=210u
 
 if zvc_time > 0
   meas tran zvc_vx find v(vx) at=$&zvc_time

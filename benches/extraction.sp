@@ -142,7 +142,8 @@ if tpk3 > 0
   echo "peak_v = $&vpk1"
   echo "residual_v = $&vres"
   echo "vrec_max_v = $&vrec_max"
-  echo "inductor_peak_ma = $&ipk1"
+  let ipk_ma = 1000*ipk1
+  echo "inductor_peak_ma = $&ipk_ma"
 else
   echo "extraction: fewer than three peaks, no figure"
 end

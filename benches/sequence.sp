@@ -19,7 +19,7 @@ RCODE code_level 0 1meg
 set num_threads=1
 save v(xip.xps.s0) v(xip.xps.s1) v(xip.in_sc) v(vout) v(code_level) v(xip.vrec)
 tran 2n 20.4m 0 10u
-wrdata $SIGNOFF_DIR/sequence_record.txt v(xip.xps.s0) v(xip.xps.s1) v(xip.in_sc) v(vout) v(code_level) v(xip.vrec)
+wrdata sequence_record.txt v(xip.xps.s0) v(xip.xps.s1) v(xip.in_sc) v(vout) v(code_level) v(xip.vrec)
 meas tran vrec_max max v(xip.vrec)
 echo "vrec_max_v = $&vrec_max"
 .endc

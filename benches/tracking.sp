@@ -26,7 +26,7 @@ REXP expected_level 0 1meg
 .control
 set num_threads=1
 save v(xip.vrec) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-+ v(expected_level) v(xip.strobe) v(xip.xsns.hold_a) v(xip.xsns.hold_b)
++ v(expected_level) v(xip.strobe) v(xip.xsns.hold_a) v(xip.xsns.hold_b) v(vcore)
 tran 2n 10.4m 0 10u
 
 let vc = v(vcore)[0]

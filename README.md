@@ -19,7 +19,26 @@ Every analog block is a hand-written SPICE subcircuit in `ip/` on sg13_hv device
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematic (every block is still schematic; the comparator is not drawn yet), simulated with the kit's models by `signoff` at each corner. The typical-corner figures of the sequence rows come from `signoff sim signoff/ssece.toml sequence --corner typ`; every other figure comes from the `signoff run` of this revision on a clean clone. A dash means the run stopped with "timestep too small" before it gave a figure, so the row fails there. "Not read" marks sequence figures whose records were lost to a path bug in the run that was read (the simulations themselves completed there); the bug is fixed in this revision. The offset sigma takes 29 samples from that run and sample 4 from a rerun of its deck after the bench's ramp was widened (doc/failures.md).
+
+| row | limit | typ | slow | slow_hot | slow_high | fast |
+|---|---|---|---|---|---|---|
+| efficiency_typ (%) | >= 75 at typ | 71.3 | | | | |
+| efficiency (%) | >= 70 | 71.3 | - | 65.2 | 70.8 | 74.4 |
+| zcc_residual (%) | <= 15 | 1.9 | - | 2.3 | 5.0 | 3.0 |
+| offset_sigma (mV) | <= 4, 30 samples at slow | | 2.1 | | | |
+| sequence_typ | 1 at code 0 and 64 | 1, 1 | | | | |
+| sequence | 1 at code 0 and 64 | 1, 1 | -, not read | not read | -, not read | not read |
+| sc_duration (clocks) | <= 1 | 0.46 | not read | not read | not read | not read |
+| low_voltage_yield | 1 in 30 of 30 samples | | fails: samples 2, 4, 7 and 19 stop | | | |
+| tracking | 1 for cases 1 and 2 | TRACKING | | | | |
+| controller_power (uW) | <= 2 at typ | POWER | | | | |
+| calibration_52, calibration_56, sece_gain_52, model_agreement | model rows | not built | | | | |
+| logic_bench, flow_violations, slack_slow, slack_fast | logic rows | not built | | | | |
+
+Other figures of the same runs (schematic): the residual on Cp after an extraction is 1.06 V at typ (0.98 V fast, 1.13 V slow_high), the inductor peaks near 25 mA, the highest vrec is 2.79 V, and the worst gate stress on the piezo-side devices reaches 3.56 V at typ and 3.98 V at slow_high, above the 3.3 V rating. The logic synthesizes to 422 kit cells and draws about 181 nW at typ (`rtl/logic_power.sh`, gate-level activity of code 64 at 52 Hz).
+
+Every row that is not met is on `signoff/pending` with its reason, and `doc/failures.md` keeps the design failures met so far.
 
 ## Using it
 

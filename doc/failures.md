@@ -43,3 +43,12 @@ Every whole-circuit run stopped with "timestep too small" within microseconds of
 
 ## Harvester inductor in the circuit matrix (benches)
 Runs that had survived every event stopped with "trouble with node xh.ns" (the node between the harvester's source and its 1932 H inductor) as soon as any switching event cut the time step. At a step of 1e-17 s the inductor's companion entry is about 2e20, so the matrix was ill-conditioned and the step could never recover. The mechanical branch is now a loop of its own, tied to the piezo by a voltage and a current source, with Lm made of a gyrator and a 1.932 mF capacitor.
+
+## Sequence record written outside the run folder (sequence bench)
+The deck wrote its record to $SIGNOFF_DIR/sequence_record.txt, but ngspice has no such variable, so every parallel run wrote /sequence_record.txt and the error voided the run. The record now goes to the run's own folder by a relative path.
+
+## Comparator offset bench ramp too short (comparator_offset)
+One of the 30 mismatch runs at slow had its ZVC threshold at -84.5 mV, below the -80 mV end of the downward ramp, so zc never rose, the ZCC half was never reached and the bench printed its failing value. The ramp now goes to -180 mV. That sample then reads -7.0 mV and sample 1 reads the same -2.92 mV as before.
+
+## Extraction efficiency below the specification (first attempt)
+The first whole-circuit cut gives 71.3 % at typ, 74.4 % at fast, 70.8 % at slow_high and 65.2 % at slow_hot (extraction bench, schematic), against 75 % at typ and 70 % elsewhere. About 1.06 V (typ) to 1.13 V (slow_high) stays on Cp once the PMOS nvc pair and M1 stop conducting near the end of the exchange, which alone costs 14 to 16 % of the peak energy. This is recorded as the first attempt at the efficiency rows. The next levers, in order: an NMOS M1 with a bootstrapped gate, wider nvc devices traded against OC leakage, and the ZVC threshold.
