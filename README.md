@@ -19,7 +19,7 @@ Every analog block is a hand-written SPICE subcircuit in `ip/` on sg13_hv device
 
 ## Results
 
-Figures come from the schematic (every block is still schematic; the comparator is not drawn yet), simulated with the kit's models by `signoff` at each corner. The typical-corner figures of the sequence rows come from `signoff sim signoff/ssece.toml sequence --corner typ`; every other figure comes from the `signoff run` of this revision on a clean clone. A dash means the run stopped with "timestep too small" before it gave a figure, so the row fails there. "Not read" marks sequence figures whose records were lost to a path bug in the run that was read (the simulations themselves completed there); the bug is fixed in this revision. The offset sigma takes 29 samples from that run and sample 4 from a rerun of its deck after the bench's ramp was widened (doc/failures.md).
+Figures come from the schematic (every block is still schematic; the comparator is not drawn yet), simulated with the kit's models by `signoff` at each corner. The typical-corner figures of the sequence, tracking and controller_power rows come from `signoff sim signoff/ssece.toml BENCH --corner typ` on this revision; every other figure comes from the `signoff run` of this revision on a clean clone. A dash means the run stopped with "timestep too small" before it gave a figure, so the row fails there. "Not read" marks sequence figures whose records were lost to a path bug in the run that was read (the simulations themselves completed there); the bug is fixed in this revision. The offset sigma takes 29 samples from that run and sample 4 from a rerun of its deck after the bench's ramp was widened (doc/failures.md).
 
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
@@ -31,8 +31,8 @@ Figures come from the schematic (every block is still schematic; the comparator 
 | sequence | 1 at code 0 and 64 | 1, 1 | -, not read | not read | -, not read | not read |
 | sc_duration (clocks) | <= 1 | 0.46 | not read | not read | not read | not read |
 | low_voltage_yield | 1 in 30 of 30 samples | | fails: samples 2, 4, 7 and 19 stop | | | |
-| tracking | 1 for cases 1 and 2 | TRACKING | | | | |
-| controller_power (uW) | <= 2 at typ | POWER | | | | |
+| tracking | 1 for cases 1 and 2 | 1, 1 (160 and 208) | | | | |
+| controller_power (uW) | <= 2 at typ | 0.83 (0.65 analog, 0.18 logic) | | | | |
 | calibration_52, calibration_56, sece_gain_52, model_agreement | model rows | not built | | | | |
 | logic_bench, flow_violations, slack_slow, slack_fast | logic rows | not built | | | | |
 
