@@ -19,7 +19,7 @@ Every analog block is a hand-written SPICE subcircuit in `ip/` on sg13_hv device
 
 ## Results
 
-Figures come from the schematic (every block is still schematic; the comparator is not drawn yet), simulated with the kit's models by `signoff` at each corner. The typical-corner figures of the sequence, tracking and controller_power rows come from `signoff sim signoff/ssece.toml BENCH --corner typ` on this revision; every other figure comes from the `signoff run` of this revision on a clean clone. A dash means the run stopped with "timestep too small" before it gave a figure, so the row fails there. "Not read" marks sequence figures whose records were lost to a path bug in the run that was read (the simulations themselves completed there); the bug is fixed in this revision. The offset sigma takes 29 samples from that run and sample 4 from a rerun of its deck after the bench's ramp was widened (doc/failures.md).
+Figures come from the schematic (every block is still schematic; the comparator is not drawn yet), simulated with the kit's models by `signoff` at each corner. The typical-corner figures of the sequence, tracking and controller_power rows come from `signoff sim signoff/ssece.toml BENCH --corner typ` on this revision; every other figure comes from the `signoff run` of revision e6ada0f on a clean clone, whose simulations this revision repeats unchanged (three bench fixes since then touch only how figures are recorded and the comparator bench's ramp). A dash means the run stopped with "timestep too small" before it gave a figure, so the row fails there. "Not read" marks sequence figures whose records were lost to a path bug in the run that was read (the simulations themselves completed there); the bug is fixed in this revision. The offset sigma takes 29 samples from that run and sample 4 from a rerun of its deck after the bench's ramp was widened (doc/failures.md).
 
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
