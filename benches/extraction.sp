@@ -10,10 +10,9 @@ XH pa pb harvester amp={rated_c64_amp} freq={rated_c64_freq} phase={rated_c64_ph
 
 .control
 set num_threads=1
-save v(pa) v(pb) v(xip.vrec) v(vx) v(lx) v(vout) i(l.xl.lx) v(xip.pk) v(xip.in_sc) v(xip.xps.g3)
-+ @n.xip.xps.xm3.nsg13_hv_pmos[ids]
-+ v(xip.xps.g0) v(xip.xps.g1) v(xip.xps.g2) v(xip.xps.g4) v(xip.xps.g1up) v(xip.xps.g1dn)
-+ v(xip.xps.keep)
+save v(pa) v(pb) v(xip.vrec) v(vx) v(lx) v(vout) i(l.xl.lx) v(xip.pk) v(xip.xps.s0) v(xip.xps.s1)
++ v(xip.xps.g3) @n.xip.xps.xm1.nsg13_hv_pmos[ids] @n.xip.xps.xm1n.nsg13_hv_nmos[ids]
++ @n.xip.xps.xm2.nsg13_hv_nmos[ids] @n.xip.xps.xm3.nsg13_hv_pmos[ids] @n.xip.xps.xm4a.nsg13_hv_nmos[ids]
 tran 2n 29.4m 0 10u
 
 let vdd_now = v(vout)[0]
@@ -47,74 +46,10 @@ meas tran eout1 integ pout from=tpk1 to=tpk2
 meas tran eout2 integ pout from=tpk2 to=tpk3
 meas tran vrec_max max v(xip.vrec)
 
-* GATE OXIDE
-* Worst |Vgs| and |Vgd| over the run for the devices whose terminals see the piezo, vrec, vx
-* or lx. The vout-domain gates swing between ground and vout by construction and are not
-* listed here.
-let vg_max = 0
-let stress = abs(v(pb)-v(pa))
-let vg_max = vecmax(stress)
-let stress = abs(v(pb)-v(xip.vrec))
-if vecmax(stress) > vg_max
-  let vg_max = vecmax(stress)
-end
-let stress = abs(v(pa)-v(xip.vrec))
-if vecmax(stress) > vg_max
-  let vg_max = vecmax(stress)
-end
-let stress = abs(v(xip.xps.g0)-v(pa))
-if vecmax(stress) > vg_max
-  let vg_max = vecmax(stress)
-end
-let stress = abs(v(xip.xps.g0)-v(pb))
-if vecmax(stress) > vg_max
-  let vg_max = vecmax(stress)
-end
-let stress = abs(v(xip.xps.g0)-v(xip.vrec))
-if vecmax(stress) > vg_max
-  let vg_max = vecmax(stress)
-end
-let stress = abs(v(xip.xps.g1)-v(xip.vrec))
-if vecmax(stress) > vg_max
-  let vg_max = vecmax(stress)
-end
-let stress = abs(v(xip.xps.g1)-v(vx))
-if vecmax(stress) > vg_max
-  let vg_max = vecmax(stress)
-end
-let stress = abs(v(xip.xps.g2)-v(vx))
-if vecmax(stress) > vg_max
-  let vg_max = vecmax(stress)
-end
-let stress = abs(v(xip.xps.g3)-v(lx))
-if vecmax(stress) > vg_max
-  let vg_max = vecmax(stress)
-end
-let stress = abs(v(xip.xps.g3)-v(vout))
-if vecmax(stress) > vg_max
-  let vg_max = vecmax(stress)
-end
-let stress = abs(v(xip.xps.g4)-v(lx))
-if vecmax(stress) > vg_max
-  let vg_max = vecmax(stress)
-end
-let stress = abs(v(xip.xps.g1dn)-v(xip.xps.g1))
-if vecmax(stress) > vg_max
-  let vg_max = vecmax(stress)
-end
-let stress = abs(v(xip.xps.g1up)-v(xip.xps.g1))
-if vecmax(stress) > vg_max
-  let vg_max = vecmax(stress)
-end
-let stress = abs(v(xip.xps.keep)-v(xip.vrec))
-if vecmax(stress) > vg_max
-  let vg_max = vecmax(stress)
-end
-let stress = abs(v(xip.xps.keep)-v(xip.xps.g1))
-if vecmax(stress) > vg_max
-  let vg_max = vecmax(stress)
-end
-echo "gate_stress_max_v = $&vg_max"
+* RECORD FOR THE LOSS SHARES
+wrdata extraction_record.txt v(pa) v(pb) v(xip.vrec) v(vx) v(lx) v(vout) i(l.xl.lx) v(xip.pk)
++ v(xip.xps.s0) v(xip.xps.s1) @n.xip.xps.xm1.nsg13_hv_pmos[ids] @n.xip.xps.xm1n.nsg13_hv_nmos[ids]
++ @n.xip.xps.xm2.nsg13_hv_nmos[ids] @n.xip.xps.xm3.nsg13_hv_pmos[ids] @n.xip.xps.xm4a.nsg13_hv_nmos[ids]
 
 if tpk3 > 0
   let ein1 = 0.5*cp*vpk1^2

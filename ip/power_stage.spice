@@ -104,27 +104,29 @@ CW out gnd 5f
 * POWER SWITCHES
 * M0 shorts the piezo in SC; 100 ohm empties Cp in a few us
 XM0 pa g0 pb gnd sg13_hv_nmos w=100u l=0.6u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-* vrec discharge in SC, so every OC starts at 0 V
-XMDIS vrec g0 gnd gnd sg13_hv_nmos w=20u l=0.6u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-* M1: 8 mm for about 1 ohm at tt 2.5 V; well on vrec
-XM1 vx g1 vrec vrec sg13_hv_pmos w=8000u l=0.5u ng=800 as=1523p ad=1520p ps=8325u pd=8304u
+* vrec held at ground in SC and TR, so every OC starts at 0 V and M1 cannot feed the piezo's
+* residual into vx while vx carries the current sense
+XMDIS vrec gdis gnd gnd sg13_hv_nmos w=200u l=0.6u ng=20 as=39p ad=38p ps=223.8u pd=203.8u
+* M1: 16 mm, since its |Vgs| is vrec itself and falls through EXT; well on vrec
+XM1 vx g1 vrec vrec sg13_hv_pmos w=16000u l=0.5u ng=1600 as=3043p ad=3040p ps=16645u pd=16624u
+* M1N takes vrec the last volt down, where M1's |Vgs| runs out
+XM1N vrec g1n vx gnd sg13_hv_nmos w=8000u l=0.6u ng=800 as=1523p ad=1520p ps=8325u pd=8304u
 * M2: 1.6 mm gives 1 ohm at fast (1.5 kohm*um), about 1.7 ohm at slow
 XM2 vx g2 gnd gnd sg13_hv_nmos w=1600u l=0.6u ng=160 as=307p ad=304p ps=1681u pd=1661u
 * M3: 5 mm keeps the off current near 45 nA at fast, about 2.7 ohm at slow; well on vout
 XM3 lx g3 vout vout sg13_hv_pmos w=5000u l=0.5u ng=500 as=953p ad=950p ps=5211u pd=5190u
-* M4: 3 mm, about 0.8 ohm at tt in the extraction path
-XM4 lx g4 gnd gnd sg13_hv_nmos w=3000u l=0.6u ng=300 as=573p ad=570p ps=3135u pd=3114u
+* M4 stacked, 10 mm each for the 1.6 V gate drive: the upper gate sits at vout, so neither device sees more than vout when lx flies
+* up to the M3 well diode between M4 off and M3 on
+XM4A lx vout m4mid gnd sg13_hv_nmos w=10000u l=0.6u ng=1000 as=1903p ad=1900p ps=10405u pd=10384u
+XM4B m4mid g4 gnd gnd sg13_hv_nmos w=10000u l=0.6u ng=1000 as=1903p ad=1900p ps=10405u pd=10384u
 
 * M1 GATE
 * pulled down in EXT, slowly on purpose: the timing at the flat peak is loose, and a soft turn-on
 * spares the piezo side a step of several amperes into the vx capacitance
 XM1PD g1 g1dn gnd gnd sg13_hv_nmos w=20u l=0.6u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-* one-shot pull-up from vout at ZVC; an NMOS cannot forward-bias a well when g1 later rises above vout
-XM1PU vout g1up g1 gnd sg13_hv_nmos w=400u l=0.6u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
-* keeper holds g1 at vrec in SC and OC, released in EXT through its own gate node
-XMKEEP g1 keep vrec vrec sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKUP keep g1 vrec vrec sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKDN keep extb gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* g1 follows vrec through OC, 40 us behind; vrec is held at ground in SC and TR, so M1 is off there
+* with g1 low, and no pull-up from vout can forward-bias a junction into the vrec well
+XRKEEP vrec g1 gnd rhigh w=0.5u l=370u
 
 * RESET
 XSR rst_n rst_nv vcore vout gnd ps_shift_up
@@ -184,22 +186,22 @@ XOEN s1 cmp_en vout gnd ps_buf4 wn=1u ngn=1 wp=2.5u ngp=1
 
 * DRIVERS
 XDR0 sc g0 vout gnd ps_buf4 wn=8u ngn=1 wp=20u ngp=2
-* M1 turns on only once M2's gate is low, so vrec never sees M1 and M2 on together
+* M1 and M1N on in EXT once M2's gate is low, and off at ZVC only once M2's gate is high:
+* break-before-make at EXT entry, make-before-break at ZVC, where vrec and vx are near 0 V
+* and vx must not fall onto M2's junction
 XG2S1 g2 g2s1 vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
 XG2S2 g2s1 g2s vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
-XM1ON extb g2s m1on vout gnd ps_nor2
-XDR1D m1on g1dn vout gnd ps_buf4 wn=20u ngn=2 wp=50u ngp=5
-* one-shot: TR and not yet blanked, about 150 ns
-XPUL trb trd pulse vout gnd ps_nor2
-XDR1U pulse g1up vout gnd ps_buf4 wn=24u ngn=3 wp=60u ngp=6
+XS1B s1 s1bb vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
+XM1ON s1bb g2s m1on vout gnd ps_nor2
+* g1 low in SC, EXT and TR; vrec is at ground in SC and TR
+XSCTR s0 sctr vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
+XG1DN m1on sctr g1dnb vout gnd ps_nor2
+XDR1D g1dnb g1dn vout gnd ps_buf3 wn=20u ngn=2 wp=50u ngp=5
+XDRDIS sctr gdis vout gnd ps_buf4 wn=8u ngn=1 wp=20u ngp=2
+XDR1N m1on g1n vout gnd ps_buf4 wn=40u ngn=4 wp=100u ngp=10
 
-* M2 on a few ns after EXT falls, off at once when it rises
-XE1 ext e1 vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
-XE2 e1 e2 vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
-XE3 e2 e3 vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
-XE4 e3 e4 vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
-XM2ON ext e4 m2on vout gnd ps_nor2
-XDR2 m2on g2 vout gnd ps_buf4 wn=40u ngn=4 wp=100u ngp=10
+* M2 off at once when EXT starts, on at once when it ends
+XDR2 extb g2 vout gnd ps_buf4 wn=40u ngn=4 wp=100u ngp=10
 
 * M3 and M4 break before make, each waits for the other's gate
 XG4S1 g4 g4s1 vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
@@ -217,6 +219,8 @@ XCDEC2 vout gnd cap_cmim w=100u l=100u
 
 * wire load estimate
 CWG1 g1 gnd 200f
+CWG1N g1n gnd 200f
+CWM4 m4mid gnd 200f
 CWG2 g2 gnd 200f
 CWG3 g3 gnd 200f
 CWG4 g4 gnd 200f

@@ -52,3 +52,15 @@ One of the 30 mismatch runs at slow had its ZVC threshold at -84.5 mV, below the
 
 ## Extraction efficiency below the specification (first attempt)
 The first whole-circuit cut gives 71.3 % at typ, 74.4 % at fast, 70.8 % at slow_high and 65.2 % at slow_hot (extraction bench, schematic), against 75 % at typ and 70 % elsewhere. About 1.06 V (typ) to 1.13 V (slow_high) stays on Cp once the PMOS nvc pair and M1 stop conducting near the end of the exchange, which alone costs 14 to 16 % of the peak energy. This is recorded as the first attempt at the efficiency rows. The next levers, in order: an NMOS M1 with a bootstrapped gate, wider nvc devices traded against OC leakage, and the ZVC threshold.
+
+## Extraction efficiency below the specification (second attempt)
+We added M1N (an NMOS beside M1, gate driven from vout in EXT), doubled the nvc to 12 mm PMOS and 6 mm NMOS per side, doubled M1 to 16 mm and stacked M4 as two 10 mm NMOS. In a short design deck (one extraction at a 2.76 V peak, real blocks and logic, piezo charged by a bench current) the efficiency went from 75.1 % to 78.9 % at typ and from 67.4 % to 72.1 % at slow_hot. The loss shares at slow_hot in that deck are residual 6.2 %, nvc 5.6 %, M1 1.2 %, M1N 0.4 %, M4 1.1 %, inductor 8.9 %, M2 2.3 % and M3 2.2 %. The residual and the nvc together are set by the nvc's gates, which the piezo voltage itself drives, so they stop near 0.68 V.
+
+## M1 fed the piezo's residual into vx during TR (power_stage)
+Once M1N turned off at ZVC, vrec rose to the residual on Cp (0.76 V) while g1 stayed near ground, so M1 conducted from vrec into vx, where the comparator reads the inductor current through M2. The one-shot pull-up from vout of the first circuit avoided this but forward-biased the keeper's drain into the vrec well. Fixed by holding vrec at ground through the vrec discharge switch in TR as well as SC (200 um, so the nvc's weak conduction leaves under 20 mV), holding g1 low in SC, EXT and TR, and letting g1 follow vrec in OC through 1 Mohm of rhigh instead of the cross-coupled keeper, whose node was kicked to -0.49 V.
+
+## M1 gate floating in SC (power_stage)
+With the keeper alone, g1 and vrec both sat near 0 V in SC with no device conducting, and the first whole-circuit deck with M1N stopped at the end of reset ("trouble with node vrec"). Fixed as above: g1 is driven low in SC.
+
+## Gate stress at vout = 3.3 V (power_stage, first measurement over every device)
+The switching bench (every sg13_hv device, internal gate against internal source and drain) gives 3.89 V at slow_high. The worst device is M4's upper half: its gate sits at vout and lx falls onto M4's junction (-0.6 V) when M3 turns off with the ZCC residual still flowing toward the storage. At typ the worst is 3.03 V in a power-sense level shifter. M2 and M1N also see vout plus the ZVC undershoot on vx. Not fixed yet: the upper M4 gate and the M2 and M1N drivers need a level below vout at the 3.3 V corners, or the ZCC must switch off at a slightly reversed current so lx rises to M3's diode instead.
