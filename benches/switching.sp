@@ -6,18 +6,19 @@ switching: gate stress and junction bias through one SC, OC, EXT and TR at the h
 .param code=0 search=0 wsel=3
 
 * PIEZO
-* Cp is charged by a quarter cosine of current at four times the vibration frequency, so the
-* open circuit takes 1.2 ms instead of 9 ms; the peak would reach 3.2 V, above the highest
+* Cp is charged by a quarter cosine of current at eight times the vibration frequency, so the
+* open circuit takes 0.6 ms instead of 9 ms; the peak would reach 3.2 V, above the highest
 * steady peak, so the early-extraction level sets it where the detector fires there first.
-.param vpk_drive=3.2 fdrive=208 t0=60u
+.param vpk_drive=3.2 fdrive=416 t0=60u
 .param ipz={24n*vpk_drive*2*3.14159265*fdrive}
-.param tstop={t0+0.25/fdrive+300u}
+.param tstop={t0+0.25/fdrive+200u}
 CP pa pb 24n
 RPA pa 0 1g
 RPB pb 0 1g
 BPZ pb pa I = time > t0 ? ipz*cos(2*3.14159265*fdrive*(time-t0)) : 0
 .include benches/common_top.inc
 
+.csparam t0={t0}
 .tran 2n {tstop} 0 10u
 .control
 set num_threads=1
@@ -26,5 +27,32 @@ run
 write switching.raw
 meas tran vpz_max max v(pa)
 echo "piezo_max_v = $&vpz_max"
+
+* ZVC TO THE SWITCHES
+* from vx falling through 0 V at the end of EXT to M2 on and to M1N and M4 off
+let half = v(vout)[0]/2
+let t_ext = -1
+let t_up = -1
+let t_zvc = -1
+let t_m2 = -1
+let t_m1n = -1
+let t_m4 = -1
+meas tran t_ext when v(xip.xps.s1)=half rise=1 from=$&t0
+meas tran t_up when v(vx)=0.5 rise=1 from=$&t_ext
+meas tran t_zvc when v(vx)=0 fall=1 from=$&t_up
+meas tran t_m2 when v(xip.xps.g2)=half rise=1 from=$&t_zvc
+meas tran t_m1n when v(xip.xps.g1n)=half fall=1 from=$&t_zvc
+meas tran t_m4 when v(xip.xps.g4)=half fall=1 from=$&t_zvc
+if t_zvc > 0 & t_m2 > t_zvc & t_m1n > t_zvc & t_m4 > t_zvc
+  let zvc_m2_ns = 1e9*(t_m2-t_zvc)
+  let zvc_off_ns = 1e9*(t_m1n-t_zvc)
+  if t_m4 > t_m1n
+    let zvc_off_ns = 1e9*(t_m4-t_zvc)
+  end
+  echo "zvc_to_m2_ns = $&zvc_m2_ns"
+  echo "zvc_to_off_ns = $&zvc_off_ns"
+else
+  echo "switching: ZVC or a switch edge not found"
+end
 .endc
 .end

@@ -189,19 +189,22 @@ XDR0 sc g0 vout gnd ps_buf4 wn=8u ngn=1 wp=20u ngp=2
 * M1 and M1N on in EXT once M2's gate is low, and off at ZVC only once M2's gate is high:
 * break-before-make at EXT entry, make-before-break at ZVC, where vrec and vx are near 0 V
 * and vx must not fall onto M2's junction
-XG2S1 g2 g2s1 vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
-XG2S2 g2s1 g2s vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
-XS1B s1 s1bb vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
-XM1ON s1bb g2s m1on vout gnd ps_nor2
+* m1on = s1 and not g2, built inverted so each driver takes one stage less
+* The g2 sense trips low (about a third of vout), so M1N waits at EXT entry until M2 is
+* nearly off and starts to turn off at ZVC as soon as M2 starts to conduct.
+XG2S1 g2 g2s1 vout gnd ps_inv wn=3u ngn=1 wp=1u ngp=1
+XM1ONB s1 g2s1 m1onb vout gnd ps_nand2
+XM1ON m1onb m1on vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
 * g1 low in SC, EXT and TR; vrec is at ground in SC and TR
 XSCTR s0 sctr vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
 XG1DN m1on sctr g1dnb vout gnd ps_nor2
 XDR1D g1dnb g1dn vout gnd ps_buf3 wn=20u ngn=2 wp=50u ngp=5
 XDRDIS sctr gdis vout gnd ps_buf4 wn=8u ngn=1 wp=20u ngp=2
-XDR1N m1on g1n vout gnd ps_buf4 wn=40u ngn=4 wp=100u ngp=10
+* weak pull-up: M1N turns on over tens of ns while M2's gate decays, and off at full strength
+XDR1N m1onb g1n vout gnd ps_buf3 wn=40u ngn=4 wp=16u ngp=2
 
 * M2 off at once when EXT starts, on at once when it ends
-XDR2 extb g2 vout gnd ps_buf4 wn=40u ngn=4 wp=100u ngp=10
+XDR2 ext g2 vout gnd ps_buf3 wn=40u ngn=4 wp=100u ngp=10
 
 * M3 and M4 break before make, each waits for the other's gate
 XG4S1 g4 g4s1 vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
