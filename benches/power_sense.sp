@@ -191,8 +191,8 @@ else
   let droop_a = 9999
   let droop_b = 9999
 end
-echo "droop_mv_a = $&droop_a"
-echo "droop_mv_b = $&droop_b"
+echo "droop_mv = $&droop_a"
+echo "droop_mv = $&droop_b"
 
 * supply, 32 half-cycles and one strobe pair per window
 let vc = v(vcore)[0]

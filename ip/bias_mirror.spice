@@ -12,9 +12,8 @@ XMREF3 ibias ibias gnd gnd sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68
 XMCMP0 ib_cmp ibias gnd gnd sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCMP1 ib_cmp ibias gnd gnd sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* peak_detector, 50 nA
+* peak_detector, 25 nA
 XMPD0 ib_pd ibias gnd gnd sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPD1 ib_pd ibias gnd gnd sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * power_sense, 25 nA
 XMPS0 ib_ps ibias gnd gnd sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

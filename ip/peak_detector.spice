@@ -2,15 +2,18 @@
 .subckt peak_detector vrec vout gnd ib arm pk
 
 * BIAS
-* ib sinks 50 nA, unit source is w=1u l=8u at 10 nA
-XMPB ib ib vout vout sg13_hv_pmos w=5u l=8u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* ib sinks 25 nA, unit source is w=1u l=8u at 10 nA
+XMPB ib ib vout vout sg13_hv_pmos w=2.5u l=8u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * SLOPE SENSE
 * Cd turns the slope of vrec into a current into x, and the peak is where it crosses zero.
-* 50 pF gives about 0.6 nA at the 12 V/s that vrec falls 0.1 ms after a 2.8 V peak, so the
-* mirrors trip on a clear signal. The extraction drives x to about -0.6 V; while arm is low
-* a switch holds x at a replica of its own bias point, so every OC starts settled.
-XCD vrec x cap_cmim w=183u l=183u
+* The delay is about Cd/gm of MN1 (85 us at 10 nA) plus the time the falling slope needs
+* to beat the current offset of MP1, MP2, MN1 and MN2, and the product of the two depends
+* on neither Cd nor the bias. Larger mirrors load y and lose more in nominal delay than
+* they gain in matching.
+* The extraction drives x to about -0.6 V; while arm is low a switch holds x at a replica
+* of its own bias point, so every OC starts settled.
+XCD vrec x cap_cmim w=129u l=129u
 XMPR xr ib vout vout sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNR xr xr gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRX x armn xr gnd sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -18,7 +21,7 @@ XMP1 x ib vout vout sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 XMN1 x x gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP2 y ib vout vout sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN2 y x gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* MN3 and MP3 copy the x branch so that the stage trips at y = x and adds no offset
+* MN3 and MP3 copy the x branch so that the stage trips near y = x
 XMP3 w ib vout vout sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN3 w y gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP4 fall ib vout vout sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -31,19 +34,72 @@ XMA lowv vrec gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 XMP6 above ib vout vout sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMN6 above lowv gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* OVERVOLTAGE
-* divider of vrec, reset while arm is low and floating through OC
+* EARLY-EXTRACTION DIVIDER
+* reset while arm is low and floating through OC, 3.15 V of vrec gives vref at tap
 XCT vrec tap cap_cmim w=36u l=36u
-XCB tap gnd cap_cmim w=41u l=41u
+XCB tap gnd cap_cmim w=46u l=46.28u
 XMR tap armn gnd gnd sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* The trip level is the gate voltage of a 0.3/240 NMOS at 20 nA, near the current density
-* where its process and temperature shifts partly cancel. With no reference it still moves
-* from 2.91 V (fast) to 3.15 V (slow_high) in the peak_detector bench.
-XMP7 hot ib vout vout sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMT1 hot tap st1 gnd sg13_hv_nmos w=0.3u l=60u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMT2 st1 tap st2 gnd sg13_hv_nmos w=0.3u l=60u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMT3 st2 tap st3 gnd sg13_hv_nmos w=0.3u l=60u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMT4 st3 tap gnd gnd sg13_hv_nmos w=0.3u l=60u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* REFERENCE CORE
+* NA and NB hold ea = rt, so R1 carries dVbe/R1 (PNP areas 1:24), about 10 nA at 27 C.
+* Their offset reaches vref multiplied by about 6.5, hence the large gates. The PMOS
+* mirrors run in weak inversion to fit in 1.6 V and are made large to match.
+XPA na pg vout vout sg13_hv_pmos w=20u l=50u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XPB pg pg vout vout sg13_hv_pmos w=20u l=50u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XNA na na ea gnd sg13_hv_nmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XNB pg na rt gnd sg13_hv_nmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* R1 and R2 are split into segments of about 460 um, as they will be drawn. As single
+* 3 mm and 9 mm devices they left the operating point without a solution.
+XR1A rt r1n1 gnd rhigh w=0.5u l=470.2u
+XR1B r1n1 r1n2 gnd rhigh w=0.5u l=470.2u
+XR1C r1n2 r1n3 gnd rhigh w=0.5u l=470.2u
+XR1D r1n3 r1n4 gnd rhigh w=0.5u l=470.2u
+XR1E r1n4 r1n5 gnd rhigh w=0.5u l=470.2u
+XR1F r1n5 eb gnd rhigh w=0.5u l=470.2u
+XQA gnd gnd ea pnpMPA
+XQB gnd gnd eb pnpMPA a=48p
+
+* REFERENCE OUTPUT
+* twice the core current through R2 and one PNP, zero TC near 1.17 V
+XPC0 vref pg vout vout sg13_hv_pmos w=20u l=50u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XPC1 vref pg vout vout sg13_hv_pmos w=20u l=50u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XR2A vref r2n1 gnd rhigh w=0.5u l=457.5u
+XR2B r2n1 r2n2 gnd rhigh w=0.5u l=457.5u
+XR2C r2n2 r2n3 gnd rhigh w=0.5u l=457.5u
+XR2D r2n3 r2n4 gnd rhigh w=0.5u l=457.5u
+XR2E r2n4 r2n5 gnd rhigh w=0.5u l=457.5u
+XR2F r2n5 r2n6 gnd rhigh w=0.5u l=457.5u
+XR2G r2n6 r2n7 gnd rhigh w=0.5u l=457.5u
+XR2H r2n7 r2n8 gnd rhigh w=0.5u l=457.5u
+XR2I r2n8 r2n9 gnd rhigh w=0.5u l=457.5u
+XR2J r2n9 r2n10 gnd rhigh w=0.5u l=457.5u
+XR2K r2n10 r2n11 gnd rhigh w=0.5u l=457.5u
+XR2L r2n11 r2n12 gnd rhigh w=0.5u l=457.5u
+XR2M r2n12 r2n13 gnd rhigh w=0.5u l=457.5u
+XR2N r2n13 r2n14 gnd rhigh w=0.5u l=457.5u
+XR2O r2n14 r2n15 gnd rhigh w=0.5u l=457.5u
+XR2P r2n15 r2n16 gnd rhigh w=0.5u l=457.5u
+XR2Q r2n16 r2n17 gnd rhigh w=0.5u l=457.5u
+XR2R r2n17 r2n18 gnd rhigh w=0.5u l=457.5u
+XR2S r2n18 r2n19 gnd rhigh w=0.5u l=457.5u
+XR2T r2n19 ec gnd rhigh w=0.5u l=457.5u
+XQC gnd gnd ec pnpMPA
+
+* REFERENCE START-UP
+* About 1.5 nA from ib pulls pg down while vref is low. Once vref is up, ND sinks it.
+XPS kick ib vout vout sg13_hv_pmos w=0.3u l=16u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XND kick vref gnd gnd sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNS pg kick gnd gnd sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* EARLY-EXTRACTION COMPARATOR
+* 5 nA tail from the replica bias xr
+XMCT cs xr gnd gnd sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCP d1 tap cs gnd sg13_hv_nmos w=5u l=5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMCN o1 vref cs gnd sg13_hv_nmos w=5u l=5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMLD d1 d1 vout vout sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLO o1 d1 vout vout sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC2 hot o1 vout vout sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC2N hot xr gnd gnd sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP8 over ib vout vout sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMN8 over hot gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -82,6 +138,9 @@ CWY y gnd 2f
 CWW w gnd 2f
 CWTAP tap gnd 5f
 CWHOT hot gnd 2f
+CWVREF vref gnd 5f
+CWO1 o1 gnd 2f
+CWPG pg gnd 5f
 CWIB ib gnd 5f
 CWPK pk gnd 3f
 CWFALL fall gnd 2f
