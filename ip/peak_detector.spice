@@ -85,6 +85,14 @@ XR2S r2n18 r2n19 gnd rhigh w=0.5u l=457.5u
 XR2T r2n19 ec gnd rhigh w=0.5u l=457.5u
 XQC gnd gnd ec pnpMPA
 
+* OPERATING-POINT CLAMPS
+* p+/n-well diodes to vout on the resistor nodes, reverse biased in operation. Without
+* them the operating point failed at typ or converged only for some netlist orders; with
+* them Newton converges directly at every corner.
+XDCV vref vout dpantenna
+XDCN na vout dpantenna
+XDCR rt vout dpantenna
+
 * REFERENCE START-UP
 * About 1.5 nA from ib pulls pg down while vref is low. Once vref is up, ND sinks it.
 XPS kick ib vout vout sg13_hv_pmos w=0.3u l=16u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -140,7 +148,11 @@ CWTAP tap gnd 5f
 CWHOT hot gnd 2f
 CWVREF vref gnd 5f
 CWO1 o1 gnd 2f
+CWD1 d1 gnd 2f
+CWCS cs gnd 2f
 CWPG pg gnd 5f
+CWNA na gnd 5f
+CWKICK kick gnd 2f
 CWIB ib gnd 5f
 CWPK pk gnd 3f
 CWFALL fall gnd 2f
