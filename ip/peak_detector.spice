@@ -138,6 +138,22 @@ XMN17 fire_n fire gnd gnd sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1
 XMP18 pk fire_n vout vout sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN18 pk fire_n gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* TRANSITION LOADS
+* Every slow logic node carries about 24 fF of MIM, so a transition at nanoamperes moves more
+* charge than the truncation check ignores and the time step follows it.
+XCLLOWV lowv gnd cap_cmim w=4u l=4u
+XCLABOVE above gnd cap_cmim w=4u l=4u
+XCLY y gnd cap_cmim w=4u l=4u
+XCLW w gnd cap_cmim w=4u l=4u
+XCLFALL fall gnd cap_cmim w=4u l=4u
+XCLHOT hot gnd cap_cmim w=4u l=4u
+XCLOVER over gnd cap_cmim w=4u l=4u
+XCLO1 o1 gnd cap_cmim w=4u l=4u
+XCLARMEDN armed_n gnd cap_cmim w=4u l=4u
+XCLQUIET quiet gnd cap_cmim w=4u l=4u
+XCLFIRE fire gnd cap_cmim w=4u l=4u
+XCLFIREN fire_n gnd cap_cmim w=4u l=4u
+
 * WIRE LOADS
 * estimates, about 0.1 fF per um of Metal1
 CWX x gnd 5f
