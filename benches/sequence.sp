@@ -1,26 +1,56 @@
-sequence: phase order and short-circuit length from reset, 52 Hz, 1.1 periods
+sequence: phase order and short-circuit length from reset and from forced latch states, 52 Hz
 .include benches/board.inc
 .include benches/harvester_conditions.inc
 .include ip/ssece_logic.spice
 .include ip/ssece.spice
 .model ssece_ctrl_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/ssece_ctrl.vvp"])
 
-.param code=32 search=0 wsel=3
+* start 0 is from reset, 1 from the latches in EXT, 2 from the latches in TR
+.param code=32 search=0 wsel=3 start=0
+
+* The harvester starts partway into an open circuit with Cp empty, so the first half-cycle
+* is short and the run ends after the second peak.
 XH pa pb harvester amp={drive_rated}
-+ phase={code==0 ? rated_c0_phase : (code==64 ? rated_c64_phase : rated_c32_phase)}
-+ vcm={code==0 ? rated_c0_vcm : (code==64 ? rated_c64_vcm : rated_c32_vcm)}
++ phase={code==0 ? approach_c0_phase : (code==64 ? approach_c64_phase : approach_c32_phase)}
++ vcm={code==0 ? approach_c0_vcm : (code==64 ? approach_c64_vcm : approach_c32_vcm)}
++ im={code==0 ? approach_c0_im : (code==64 ? approach_c64_im : approach_c32_im)}
+.param stop_time={code==0 ? approach_c0_stop : (code==64 ? approach_c64_stop : approach_c32_stop)}
 .include benches/common_top.inc
+
+* POWER-UP STATE
+* The operating point holds the phase latches in the chosen state with the storage charged and
+* the power-on reset capacitor empty. M3's gate is held off there, so the inductor starts from
+* zero current and not from the DC current that TR would drive through M2 and M3.
+.ic v(xip.xps.s0)={start==1 ? vdd : 0} v(xip.xps.s0b)={start==1 ? 0 : vdd}
+.ic v(xip.xps.s1)={start==0 ? 0 : vdd} v(xip.xps.s1b)={start==0 ? vdd : 0}
+.ic v(xip.xps.g3)={vdd} v(xip.xps.porc)={start==0 ? vdd : 0}
 
 * the code as a voltage, so that the record carries it
 VCODE code_level 0 {code}
 RCODE code_level 0 1meg
 
+VSTOP stop_level 0 PWL(0 0 {stop_time} 0 {stop_time+1u} 1)
+
 .control
 set num_threads=1
-save v(xip.xps.s0) v(xip.xps.s1) v(xip.in_sc) v(vout) v(code_level) v(xip.vrec)
-tran 2n 20.4m 0 10u
+save v(xip.xps.s0) v(xip.xps.s1) v(xip.in_sc) v(vout) v(code_level) v(xip.vrec) i(l.xl.lx) v(stop_level)
+stop when v(stop_level) > 0.5
+tran 2n 30m 0 10u
 wrdata sequence_record.txt v(xip.xps.s0) v(xip.xps.s1) v(xip.in_sc) v(vout) v(code_level) v(xip.vrec)
+
+let vrec_max = -1
 meas tran vrec_max max v(xip.vrec)
-echo "vrec_max_v = $&vrec_max"
+if vrec_max > 0
+  echo "vrec_max_v = $&vrec_max"
+end
+
+* inductor current while the latches leave the forced state
+let il_start = abs(i(l.xl.lx))
+let il_start_max = -1
+meas tran il_start_max max il_start from=0 to=5u
+if il_start_max >= 0
+  let il_start_ma = 1000*il_start_max
+  echo "start_inductor_ma = $&il_start_ma"
+end
 .endc
 .end

@@ -68,6 +68,15 @@ def sc_errors(intervals, code, end_time):
     return errors
 
 
+def extracted_peaks(intervals, time, vrec):
+    """vrec at the last point of each OC that hands over to EXT, the peak that the extraction takes."""
+    peaks = []
+    for previous, current in zip(intervals, intervals[1:]):
+        if previous[0] == "OC" and current[0] == "EXT":
+            peaks.append(float(vrec[np.searchsorted(time, previous[2])]))
+    return peaks
+
+
 def judge(folder):
     time, columns = read_record(folder / "sequence_record.txt")
     code = int(round(float(np.median(columns["code"]))))
@@ -76,12 +85,16 @@ def judge(folder):
     errors = sc_errors(kept, code, time[-1])
     if not errors:
         raise RecordError("no complete short circuit in the record")
-    return {
+    figures = {
         "phases_in_order": int(bool(full_cycles)),
         "sc_error_clocks": max(errors),
         "sc_count": len(errors),
         "phase_count": len(kept),
     }
+    peaks = extracted_peaks(kept, time, columns["vrec"])
+    if peaks:
+        figures["extracted_peak_min_v"] = min(peaks)
+    return figures
 
 
 def main():

@@ -96,6 +96,53 @@ class Harvester:
             previous = peak
         raise RuntimeError(f"code {code} at {self.frequency} Hz did not settle")
 
+    def approach(self, code, share):
+        """Start for a run whose circuit shorts the piezo from t = 0.
+
+        The mechanical state comes from the settled trajectory partway through an open
+        circuit, with Cp empty. The offset sets the first peak to share times the settled
+        one, and the mechanical amplitude is scaled so that the second peak is the settled
+        one again. Returns the start state, the first peak and the time from start to it.
+        """
+        start, peak, _ = self.steady_state(code)
+        _, short_time, open_time = self.half_cycle(start.copy(), code)
+        opened = expm(self.short * short_time) @ start
+
+        def run(offset, scale):
+            state = expm(self.open * offset) @ opened
+            state[:2] *= scale
+            state[2] = 0.0
+            first, sc_time, oc_time = self.half_cycle(state.copy(), code)
+            following = first.copy()
+            following[2] = 0.0
+            second, _, _ = self.half_cycle(following, code)
+            return state, abs(first[2]), sc_time + oc_time, abs(second[2])
+
+        def settled_scale(offset):
+            # the second peak grows with the mechanical amplitude
+            low, high = 0.5, 1.5
+            for _ in range(25):
+                middle = 0.5 * (low + high)
+                if run(offset, middle)[3] < peak:
+                    low = middle
+                else:
+                    high = middle
+            return 0.5 * (low + high)
+
+        # the first peak falls as the offset grows
+        target = share * peak
+        low, high = 0.0, 0.8 * open_time
+        if run(low, 1.0)[1] < target or run(high, settled_scale(high))[1] > target:
+            raise RuntimeError(f"code {code}: no start gives a first peak of {target:.4g}")
+        for _ in range(25):
+            middle = 0.5 * (low + high)
+            if run(middle, settled_scale(middle))[1] < target:
+                high = middle
+            else:
+                low = middle
+        state, first_peak, first_time, _ = run(low, settled_scale(low))
+        return state, first_peak, first_time
+
     def power(self, code):
         """Harvested power with ideal extraction, W, from two settled half-cycles."""
         start, _, _ = self.steady_state(code)

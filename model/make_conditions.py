@@ -8,6 +8,8 @@ from harvester import Harvester, source_phase_deg  # noqa: E402
 TARGET_PEAK = 2.8
 RATED_CODE = 64
 FREQUENCY = 52.0
+FIRST_PEAK_SHARE = 0.45  # first peak of the shortened sequence run, against the settled one
+TAIL = 0.7e-3  # run time kept after the second peak
 
 
 def optimum_code(harvester):
@@ -25,6 +27,20 @@ def start_lines(name, harvester, code, amplitude):
         f" {name}_phase={source_phase_deg(state):.6f}",
         f".param {name}_im={state[0]:.6e} {name}_vcm={state[1]:.6e}"
         f" {name}_peak={peak * amplitude:.6f} {name}_half={half_period:.6e}",
+    ]
+
+
+def approach_lines(name, harvester, code, amplitude):
+    state, first_peak, first_time = harvester.approach(code, FIRST_PEAK_SHARE)
+    _, _, half_period = harvester.steady_state(code)
+    state = state.copy()
+    state[:3] *= amplitude
+    return [
+        f"* {name}: code {code}, {harvester.frequency:g} Hz, first peak {first_peak * amplitude:.4f} V"
+        f" at {first_time * 1e3:.3f} ms",
+        f".param {name}_phase={source_phase_deg(state):.6f} {name}_im={state[0]:.6e}"
+        f" {name}_vcm={state[1]:.6e}",
+        f".param {name}_first={first_time:.6e} {name}_stop={first_time + half_period + TAIL:.6e}",
     ]
 
 
@@ -47,6 +63,13 @@ def main(output):
         lines += start_lines(f"rated_c{code}", unit, code, rated)
     for code in (96, 128, 192, 224):
         lines += start_lines(f"search_c{code}", unit, code, search)
+    lines += [
+        "* Approach starts: the settled orbit partway through an open circuit, with Cp empty because",
+        "* the circuit starts in SC and the mechanical amplitude scaled so that the second peak is",
+        "* the settled one. The mechanical current is not zero there.",
+    ]
+    for code in (0, 32, 64):
+        lines += approach_lines(f"approach_c{code}", unit, code, rated)
     Path(output).write_text("\n".join(lines) + "\n")
 
 

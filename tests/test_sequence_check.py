@@ -14,17 +14,19 @@ LEVELS = {"SC": (0, 0), "OC": (1, 0), "EXT": (1, 1), "TR": (0, 1)}
 
 
 def write_record(path, phases, code=64, vout=2.5, step=1e-6):
-    """phases: list of (name, duration); writes a record in wrdata's layout."""
+    """phases: list of (name, duration) or (name, duration, vrec); writes a record in wrdata's layout."""
     rows = []
     time = 0.0
-    for name, duration in phases:
+    for phase in phases:
+        name, duration = phase[:2]
+        vrec = phase[2] if len(phase) > 2 else 0.0
         s0, s1 = LEVELS[name]
         for _ in range(max(2, int(round(duration / step)))):
-            rows.append((time, s0 * vout, s1 * vout))
+            rows.append((time, s0 * vout, s1 * vout, vrec))
             time += step
     table = []
-    for time, s0, s1 in rows:
-        values = [s0, s1, 0.0, vout, float(code), 0.0]
+    for time, s0, s1, vrec in rows:
+        values = [s0, s1, 0.0, vout, float(code), vrec]
         line = []
         for value in values:
             line += [time, value]
@@ -97,3 +99,19 @@ def test_garbled_record_fails(tmp_path):
     (tmp_path / "sequence_record.txt").write_text("0 1 2\nnot numbers\n")
     with pytest.raises(sequence_check.RecordError):
         sequence_check.judge(tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [(2.7, 0.45), (0.45, 2.7)])
+def test_lowest_extracted_peak_in_either_order(tmp_path, first, second):
+    sc = [("SC", 65 * CLOCK)]
+    phases = (sc + [("OC", 7e-3, first), ("EXT", 3e-6, 0.2), ("TR", 2e-6)]
+              + sc + [("OC", 7e-3, second), ("EXT", 3e-6, 0.2), ("TR", 2e-6)] + [("SC", 1e-4)])
+    figures = sequence_check.judge(make_folder(tmp_path, phases))
+    assert figures["extracted_peak_min_v"] == pytest.approx(0.45, abs=1e-6)
+
+
+def test_no_extraction_gives_no_peak_figure(tmp_path):
+    phases = [("SC", 65 * CLOCK), ("OC", 7e-3, 1.5), ("SC", 1e-4)]
+    figures = sequence_check.judge(make_folder(tmp_path, phases))
+    assert "extracted_peak_min_v" not in figures
+    assert figures["phases_in_order"] == 0
