@@ -1,11 +1,12 @@
 ## Extra half-cycle at code 0 (peak_detector)
-The sequence bench at typ and code 0 (revision 8f76202, start from reset) showed 14 phase intervals in 20.4 ms instead of 9 or 10. The second OC started after a one-clock SC of 17 us. With the piezo still at 0 V, vrec floated up to 0.35 V within 0.7 ms, sagged to 0.27 V and then followed the piezo. The detector armed at 0.4 V and fired 0.14 ms later at 12.34 ms, with vrec at 0.455 V and still rising at 0.3 V/ms. A 0.46 V extraction and a whole extra half-cycle came before the real peak at 19.46 ms (2.35 V).
-- Cause: the extraction drives the slope node x to about -0.6 V, and the replica switch restores it only while arm is low, with about 20 nA into the 50 pF slope capacitor. A one-clock SC is far too short for that, so x settles during OC and drags the floating vrec up through the capacitor, and the slope stage reads the slow rise after arming as a peak. At code 64 the SC lasts 2 ms and the effect is absent.
-- Not fixed. The detector needs a restore that completes within one clock. The sequence check now prints extracted_peak_min_v, which reads 0.46 V in such a run.
+The sequence bench at typ and code 0 gave 14 phase intervals in 20.4 ms (revision 8f76202) instead of 9 or 10, and the shortened bench gives 14 in 15.3 ms. After the first extraction the SC lasts one clock or less (13 us in the shortened run). In the next OC, with the piezo still at 0 V, vrec floats up to 0.34 V, sags to 0.28 V and then follows the piezo. The detector arms at 0.4 V and fires 2.49 ms into the OC with vrec at 0.455 V and still rising at 0.3 V/ms. The 0.46 V extraction and its half-cycle come before the real peak (2.34 V).
+- Cause: the extraction drives the slope node x to -0.69 V, and the replica switch restores it only while arm is low, with about 20 nA into the 50 pF slope capacitor. x is still at -0.66 V when OC starts, reaches 0 V only 1.35 ms later and 0.42 V (its bias point is 0.50 V) when pk fires. While x rises it lifts the floating vrec through the slope capacitor, and once armed the detector reads x below its bias point as a falling slope. At code 64 the SC lasts 2 ms and x is settled.
+- Not fixed. The detector needs a restore that completes within one clock. The sequence check now prints extracted_peak_min_v, which reads 0.455 V in these runs.
 
 ## Peak detector fails to converge on long time steps (peak_detector, power_stage)
 Whole-circuit runs at typ whose maximum step reached 4 us in OC stopped with "timestep too small" 0.26 to 0.31 ms after OC started (2.389 ms at code 64, 0.294 ms at code 0), in every clock variant tried. The slope comparator nodes y and w swing on nanoamperes there while vrec is near 0 V and the detector is not armed. Newton failed on the long step, and in the failed step the OC latch s0 fell to SC within 6 ns with no input moving, while a decode NOR stack node went to -4 V.
 - The PULSE clock hides this, because its breakpoints keep every OC step under about 1 us. With xtrtol=7 the run stopped even with the step held to 2 us, and at code 0 the 2 us limit was not enough either.
+- The PULSE clock does not always hide it. The sequence bench at typ with the latches forced into TR stopped the same way 0.26 ms into the first OC (2.341 ms at code 64, 0.299 ms at code 0). Forced into EXT at code 0, the s1 latch rose from 0 to 2.49 V within one 92 ns step at 0.294 ms with pk low, which gave a false EXT, and the run stopped at 0.692 ms. Forced into EXT at code 64, the run went through.
 - Not fixed. The bench clock stays a PULSE source until the detector converges on long steps.
 
 ## Cheaper bench clock (benches)
