@@ -9,3 +9,24 @@ Over 30 mismatch samples at slow_hot, 21 have a pk delay outside 0.2 ms at 2.9 V
 
 ## Operating point lost with the reference (peak_detector)
 With R1 and R2 drawn as single rhigh devices of 2.8 mm and 9.2 mm, the operating point failed in the peak_detector bench at typ: gmin and source stepping both failed, and the transient start then stopped with "timestep too small". Splitting the resistors into segments of about 460 um helped, but the result still depended on the order of the netlist (adding four wire capacitors, which have no effect at DC, broke it again). Fixed with p+/n-well clamp diodes from vref, na and rt to vout, which are reverse biased in operation. Newton now converges directly at every corner, with or without the wire capacitors, and vref moves by 0.2 mV.
+
+## Extra half-cycle at code 0 (peak_detector)
+The sequence bench at typ and code 0 gave 14 phase intervals in 20.4 ms (revision 8f76202) instead of 9 or 10, and the shortened bench gives 14 in 15.3 ms. After the first extraction the SC lasts one clock or less (13 us in the shortened run). In the next OC, with the piezo still at 0 V, vrec floats up to 0.34 V, sags to 0.28 V and then follows the piezo. The detector arms at 0.4 V and fires 2.49 ms into the OC with vrec at 0.455 V and still rising at 0.3 V/ms. The 0.46 V extraction and its half-cycle come before the real peak (2.34 V).
+- Cause: the extraction drives the slope node x to -0.69 V, and the replica switch restores it only while arm is low, with about 20 nA into the 50 pF slope capacitor. x is still at -0.66 V when OC starts, reaches 0 V only 1.35 ms later and 0.42 V (its bias point is 0.50 V) when pk fires. While x rises it lifts the floating vrec through the slope capacitor, and once armed the detector reads x below its bias point as a falling slope. At code 64 the SC lasts 2 ms and x is settled.
+- Not fixed. The detector needs a restore that completes within one clock. The sequence check now prints extracted_peak_min_v, which reads 0.455 V in these runs.
+
+## Peak detector fails to converge on long time steps (peak_detector, power_stage)
+Whole-circuit runs at typ whose maximum step reached 4 us in OC stopped with "timestep too small" 0.26 to 0.31 ms after OC started (2.389 ms at code 64, 0.294 ms at code 0), in every clock variant tried. The slope comparator nodes y and w swing on nanoamperes there while vrec is near 0 V and the detector is not armed. Newton failed on the long step, and in the failed step the OC latch s0 fell to SC within 6 ns with no input moving, while a decode NOR stack node went to -4 V.
+- The PULSE clock hides this, because its breakpoints keep every OC step under about 1 us. With xtrtol=7 the run stopped even with the step held to 2 us, and at code 0 the 2 us limit was not enough either.
+- The PULSE clock does not always hide it. The sequence bench at typ with the latches forced into TR stopped the same way 0.26 ms into the first OC (2.341 ms at code 64, 0.299 ms at code 0). Forced into EXT at code 0, the s1 latch rose from 0 to 2.49 V within one 92 ns step at 0.294 ms with pk low, which gave a false EXT, and the run stopped at 0.692 ms. Forced into EXT at code 64, the run went through.
+- Not fixed. The bench clock stays a PULSE source until the detector converges on long steps.
+
+## Cheaper bench clock (benches)
+Trials on the sequence bench at typ, code 64, 3 ms from reset, against the PULSE clock (4,201 time points, 70 s of CPU, first SC ending at 2.07902 ms):
+- A tanh clock with the logic's pin load (240 fF, and also 10 fF) on clk made the step control resolve every edge at about 2 ns. It took 13,430 points and 259 s, and stopped at 2.388 ms.
+- The same clock without load and without breakpoints was read by the input bridge only at the next time point, so the first SC ended 6.5 us late.
+- Without load and with one PWL breakpoint 15 ns after each edge, the first SC ended within 1 ns of the PULSE run, but every such run with a maximum step of 4 us or more stopped as in the entry above.
+- A PULSE source with a zero pulse width, tried as the breakpoint marker, breaks only in its first period in ngspice 45. A PWL with r= breaks every period.
+
+## Approach start lifted the second peak (model)
+Taking the settled orbit partway into OC and emptying Cp gave the asked first peak, but the second peak came out 22 % above the settled one (3.41 V at the rated drive, inside the early-extraction window). The first extraction takes less energy, so the mechanical amplitude stays higher. The approach start now also scales the mechanical amplitude so that the second peak equals the settled one.
