@@ -45,12 +45,15 @@ meas tran t_m1n when v(xip.xps.g1n)=half fall=1 from=$&t_zvc
 meas tran t_m4 when v(xip.xps.g4)=half fall=1 from=$&t_zvc
 if t_zvc > 0 & t_m2 > t_zvc & t_m1n > t_zvc & t_m4 > t_zvc
   let zvc_m2_ns = 1e9*(t_m2-t_zvc)
-  let zvc_off_ns = 1e9*(t_m1n-t_zvc)
-  if t_m4 > t_m1n
-    let zvc_off_ns = 1e9*(t_m4-t_zvc)
+  let zvc_chain_ns = zvc_m2_ns
+  if 1e9*(t_m1n-t_zvc) > zvc_chain_ns
+    let zvc_chain_ns = 1e9*(t_m1n-t_zvc)
+  end
+  if 1e9*(t_m4-t_zvc) > zvc_chain_ns
+    let zvc_chain_ns = 1e9*(t_m4-t_zvc)
   end
   echo "zvc_to_m2_ns = $&zvc_m2_ns"
-  echo "zvc_to_off_ns = $&zvc_off_ns"
+  echo "zvc_chain_ns = $&zvc_chain_ns"
 else
   echo "switching: ZVC or a switch edge not found"
 end

@@ -143,8 +143,8 @@ XMN18 pk fire_n gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u
 * charge than the truncation check ignores and the time step follows it.
 XCLLOWV lowv gnd cap_cmim w=4u l=4u
 XCLABOVE above gnd cap_cmim w=4u l=4u
-XCLY y gnd cap_cmim w=4u l=4u
-XCLW w gnd cap_cmim w=4u l=4u
+XCLY y gnd cap_cmim w=3u l=3u
+XCLW w gnd cap_cmim w=3u l=3u
 XCLFALL fall gnd cap_cmim w=4u l=4u
 XCLHOT hot gnd cap_cmim w=4u l=4u
 XCLOVER over gnd cap_cmim w=4u l=4u
