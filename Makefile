@@ -4,24 +4,26 @@ CORNER ?= typ
 BENCH ?= extraction
 
 include mk/rtl.mk
+include mk/layout.mk
 
 .PHONY: all main sim test signoff conditions clean
 
-all: rtl
+all: rtl layout
 
 # main job: the whole circuit at the typical corner
-main: rtl
+main: rtl layout
 	signoff sim $(CONFIG) extraction --corner typ
 
 # one bench at one corner while designing
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/zc_comparator.toml
 
 # settled harvester states and drive levels for the benches (takes about a minute)
 conditions:

@@ -2,11 +2,8 @@ zc_comparator offset and ZVC threshold, slow ramps
 
 * SUPPLIES AND BIAS
 VOUT vout 0 {vdd}
-VBIAS vbias 0 {vdd}
-IBIAS vbias ibias 100n
-XBIAS ibias vbias 0 ib ib_pd ib_ps bias_mirror
-VPD vbias ib_pd 0
-VPS vbias ib_ps 0
+* The bias mirror's 50 nA share, so the comparator stands alone
+IIB ib 0 50n
 
 * STIMULUS
 VEN en_drive 0 PWL(0 0 200n 0 220n {vdd})

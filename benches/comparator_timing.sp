@@ -15,8 +15,9 @@ VPS vbias ib_ps 0
 * STIMULUS
 VEN en_drive 0 PWL(0 0 200n 0 220n {vdd} 11u {vdd} 11.02u 0)
 REN en_drive en 1k
-* ZVC event at 3 us, body diode until M2 turns on, then the ZCC ramp from -30 mV
-VX vx_drive 0 PWL(0 1 3u 1 3.1u -0.6 3.6u -0.6 3.65u -30m {t_zcc} -30m {t_end} 10m)
+* ZVC as in the extraction bench at typ: vx eases from 1 V to 0.6 V in 120 ns once M1 runs out of drive,
+* then collapses onto M2's body diode within 25 ns. The ZCC ramp follows from -30 mV.
+VX vx_drive 0 PWL(0 2 2.6u 2 3u 1 3.12u 0.6 3.145u -0.58 3.6u -0.58 3.65u -30m {t_zcc} -30m {t_end} 10m)
 RX vx_drive vx 1
 
 * DEVICE UNDER TEST
@@ -33,11 +34,11 @@ let supply = -i(vout)
 let cross_time = -1
 let zvc_time = -1
 let zcc_time = -1
-meas tran cross_time when v(vx)=-0.04 fall=1
+meas tran cross_time when v(vx)=0 fall=1
 meas tran zvc_time when v(zc)=$&half rise=1 from=2.9u
 meas tran zcc_time when v(zc)=$&half fall=1 from=3.65u
 
-if zvc_time > cross_time
+if cross_time > 0 and zvc_time > cross_time
   let zvc_ns = (zvc_time - cross_time)*1e9
   echo "zvc_delay_ns = $&zvc_ns"
 else

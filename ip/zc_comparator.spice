@@ -12,14 +12,15 @@ XMIBS bias_p en ib gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMIBU bias_p en vout vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ib is grounded while cut off, so the bias mirror's output never floats
 XMIBG ib en_b gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBP bias_n bias_p vout vout sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 200 nA
+XMBP bias_n bias_p vout vout sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 1 uA
 XMBND bias_n bias_n gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBNL bias_n en_b gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBN bias_c bias_n gnd gnd sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 1 uA
+XMBN bias_c bias_n gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA
 XMBCD bias_c bias_c vout vout sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBCU bias_c en vout vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * second and third stage bias, late
+* bias_n runs at 1 uA per um so the gates on bias_late stay small and charge within the delay.
 * The RC holds the later stages off for about 300 ns after en rises to avoid a zc pulse while stage1 settles.
 XRDELAY bias_n bias_late gnd rhigh w=0.5u l=200u
 XCDELAY bias_late gnd cap_cmim w=12u l=12u
@@ -27,27 +28,43 @@ XCDELAY bias_late gnd cap_cmim w=12u l=12u
 * FIRST STAGE
 XMTAIL tail bias_c vout vout sg13_hv_pmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u ; 8 uA
 * Input pair wells sit on vout. The body effect lifts the tail and leaves drain headroom for the loads at 1.6 V.
-XMINP load_gate vx tail vout sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 40 um2 each for about 1 mV sigma
-XMINN stage1 gnd tail vout sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMINP load_gate vx tail vout sg13_hv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 80 um2 each, about 2.8 mV sigma with the loads
+XMINN stage1 gnd tail vout sg13_hv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XMLD load_gate load_gate source_left gnd sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMLM stage1 load_gate source_right gnd sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * load resistors
-XRLEFT source_left dummy_left gnd rhigh w=1u l=35u
-XRRIGHT source_right offset_node gnd rhigh w=1u l=35u
-XROFFSET offset_node gnd gnd rhigh w=1u l=12.5u ; about -40 mV ZVC offset
+* About 16 kohm keeps load_gate low enough for the input pair to stay saturated at 1.6 V, ss and 0 C.
+* The loads are drawn wide because rhigh mismatch was the second largest offset term.
+XRLEFT source_left dummy_left gnd rhigh w=4u l=48u
+XRRIGHT source_right offset_node gnd rhigh w=4u l=48u
+XROFFSET offset_node gnd gnd rhigh w=4u l=12u ; about -40 mV ZVC offset with the boost on
 * zc high shorts XROFFSET, and the always-on XMSWD matches the on-resistance of XMSW on the other side.
-XMSW offset_node zc gnd gnd sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSWD dummy_left vout gnd gnd sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSW offset_node zc gnd gnd sg13_hv_nmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSWD dummy_left vout gnd gnd sg13_hv_nmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * The clamp keeps stage1 within a few tens of mV of load_gate, so the slow ZCC ramp finds it near its trip point.
 XRCLAMP stage1 load_gate gnd rhigh w=0.5u l=100u
 
+* BOOST
+* det rises once vx falls below about one NMOS threshold, so the boost covers the end of EXT and all of TR.
+XMDET det_low vx gnd gnd sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The cascode holds det_low near ground, so no gate on vout sees a negative vx.
+XMDCAS det bias_p det_low gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMDPU det bias_c vout vout sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 2 uA
+XMDEN det en_b gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDIP det_b det vout vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDIN det_b det gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTAILB tail_boost bias_c vout vout sg13_hv_pmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u ; 8 uA
+XMTAILS tail det_b tail_boost vout sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT2B tail2_boost bias_late gnd gnd sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 20 uA
+XMT2S tail2 det tail2_boost gnd sg13_hv_nmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
 * SECOND STAGE
-XMT2 tail2 bias_late gnd gnd sg13_hv_nmos w=50u l=1u ng=1 as=17p ad=17p ps=100.7u pd=100.7u ; 10 uA
+XMT2 tail2 bias_late gnd gnd sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA
 * stage2 is taken from the load_gate side to keep the Miller capacitance off stage1
-XMP2A mirror2 stage1 tail2 gnd sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XMP2B stage2 load_gate tail2 gnd sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMP2A mirror2 stage1 tail2 gnd sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMP2B stage2 load_gate tail2 gnd sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMM2D mirror2 mirror2 vout vout sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMM2 stage2 mirror2 vout vout sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRCLAMP2 stage2 mirror2 gnd rhigh w=0.5u l=100u
@@ -55,21 +72,17 @@ XMS2U stage2 en vout vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.6
 
 * THIRD STAGE
 * Half a mirror2 branch, so it trips where stage2 equals mirror2.
-XMS3 stage3 stage2 vout vout sg13_hv_pmos w=2.0u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMS3N stage3 bias_late gnd gnd sg13_hv_nmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u
+XMS3 stage3 stage2 vout vout sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS3N stage3 bias_late gnd gnd sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* The boost doubles this sink along with tail2, so the trip point stays where stage2 equals mirror2.
+XMS3B stage3_boost bias_late gnd gnd sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMS3S stage3 det stage3_boost gnd sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMS3L stage3 en_b gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * OUTPUT BUFFER
-XMB1P drive stage3 vout vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMB1N drive stage3 gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMB2P zc drive vout vout sg13_hv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMB2N zc drive gnd gnd sg13_hv_nmos w=1.5u l=0.6u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; about 30 fF of power_stage input
+XMB1P drive stage3 vout vout sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMB1N drive stage3 gnd gnd sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB2P zc drive vout vout sg13_hv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMB2N zc drive gnd gnd sg13_hv_nmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; about 30 fF of power_stage input
 
-* wire load estimates
-CWTAIL tail gnd 3f
-CWGATE load_gate gnd 3f
-CWS1 stage1 gnd 3f
-CWS2 stage2 gnd 2f
-CWS3 stage3 gnd 2f
-CWZC zc gnd 3f
 .ends
