@@ -15,8 +15,9 @@ VPS vbias ib_ps 0
 * STIMULUS
 VEN en_drive 0 PWL(0 0 200n 0 220n {vdd} 11u {vdd} 11.02u 0)
 REN en_drive en 1k
-* ZVC as in the extraction bench at typ: vx eases from 1 V to 0.6 V in 120 ns once M1 runs out of drive,
-* then collapses onto M2's body diode within 25 ns. The ZCC ramp follows from -30 mV.
+* ZVC as in the extraction bench at typ: vx falls from 2 V through the boost threshold, eases from 1 V
+* to 0.6 V in 120 ns once M1 runs out of drive, then collapses onto M2's body diode within 25 ns.
+* The ZCC ramp follows from -30 mV.
 VX vx_drive 0 PWL(0 2 2.6u 2 3u 1 3.12u 0.6 3.145u -0.58 3.6u -0.58 3.65u -30m {t_zcc} -30m {t_end} 10m)
 RX vx_drive vx 1
 

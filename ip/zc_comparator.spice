@@ -28,7 +28,7 @@ XCDELAY bias_late gnd cap_cmim w=12u l=12u
 * FIRST STAGE
 XMTAIL tail bias_c vout vout sg13_hv_pmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u ; 8 uA
 * Input pair wells sit on vout. The body effect lifts the tail and leaves drain headroom for the loads at 1.6 V.
-XMINP load_gate vx tail vout sg13_hv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 80 um2 each, about 2.8 mV sigma with the loads
+XMINP load_gate vx tail vout sg13_hv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 80 um2 each, about 2.2 mV sigma at slow with the wide loads
 XMINN stage1 gnd tail vout sg13_hv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XMLD load_gate load_gate source_left gnd sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMLM stage1 load_gate source_right gnd sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
