@@ -47,9 +47,9 @@ XMSWD dummy_left vout gnd gnd sg13_hv_nmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps
 XRCLAMP stage1 load_gate gnd rhigh w=0.5u l=100u
 
 * BOOST
-* det rises once vx falls below about one NMOS threshold, so the boost covers the end of EXT and all of TR.
+* det rises once vx falls below about 1 V, so the boost covers the end of EXT and all of TR.
 XMDET det_low vx gnd gnd sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* The cascode holds det_low near ground, so no gate on vout sees a negative vx.
+* The cascode keeps det_low low, so XMDET never sees vout across its gate and drain while vx is negative.
 XMDCAS det bias_p det_low gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMDPU det bias_c vout vout sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 2 uA
 XMDEN det en_b gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -71,10 +71,10 @@ XRCLAMP2 stage2 mirror2 gnd rhigh w=0.5u l=100u
 XMS2U stage2 en vout vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * THIRD STAGE
-* Half a mirror2 branch, so it trips where stage2 equals mirror2.
+* A copy of a mirror2 branch against a sink of one branch current, so it trips where stage2 equals mirror2.
 XMS3 stage3 stage2 vout vout sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMS3N stage3 bias_late gnd gnd sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* The boost doubles this sink along with tail2, so the trip point stays where stage2 equals mirror2.
+* The boost triples this sink along with tail2, so the trip point stays where stage2 equals mirror2.
 XMS3B stage3_boost bias_late gnd gnd sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMS3S stage3 det stage3_boost gnd sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMS3L stage3 en_b gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
