@@ -20,3 +20,6 @@ With the 1 um wide loads and the boosted stage 1, 16 seeded runs of a short ZCC 
 
 ## KLayout script failures returned success (layout)
 sys.exit inside `klayout -zz -r` returned 0, so make went on with the previous GDS. The script now leaves through os._exit(1).
+
+## Larger boost breaks the stage-3 ratio at 1.6 V (zc_comparator, trial)
+A trial with the stage-1 boost at 16 uA, the stage-2 boost at 40 uA and a 4 uA detector brought the extracted ZVC delay to 17.8 ns (fast) and 19.4 ns (slow_high), but 23.0 ns at slow with a ZCC error of -2.3 mV, because the boosted stage-2 tail and the stage-3 sink lose their ratio in the 1.6 V headroom. The trial was not kept.
