@@ -38,8 +38,8 @@ Serious findings
    * - 5
      - A downward code step lifts the next peaks above 3.0 V (7.5 V for a code_in change from 189 to 0).
      - high
-     - The peak detector also fires at vrec of about 2.9 V (early extraction).
-     - peak_detector bench (threshold_v per corner) and the highest vrec printed by the extraction, sequence and tracking benches. The threshold has no reference yet (second review, case 2).
+     - The peak detector also fires at an early-extraction level of 3.05 to 3.25 V, set by a bandgap reference.
+     - peak_detector bench, rows early_extraction_level and early_extraction_level_mismatch, and the highest vrec printed by the extraction, sequence and tracking benches.
    * - 6
      - A minimum HV switch on 2 pF droops about 0.29 V over 308 ms at 70 C, so every decision reads better.
      - high
@@ -53,18 +53,18 @@ Serious findings
    * - 8
      - M1's weak pull-up could not turn it off, so M2 stayed off through TR.
      - high
-     - A one-shot NMOS pull-up from vout at ZVC; M2 waits only a few gate delays.
-     - extraction bench.
+     - M2 turns on at ZVC without waiting for M1; vrec is then held at ground, so M1 is off with its gate low. The one-shot pull-up of the first circuit was removed (finding 16).
+     - extraction bench; switching bench, row zvc_chain.
    * - 9
      - With its gate at vout, M1 conducted in OC at vout = 1.6 V and clamped the peak.
      - high
-     - A weak PMOS keeper holds M1's gate at vrec through SC and OC.
+     - M1's gate follows vrec through 1 Mohm of rhigh in OC (the first circuit used a weak PMOS keeper).
      - extraction bench at slow and slow_hot. The switch-network leakage run is not built yet.
    * - 10
      - Latches that start in TR with zc low, or in EXT and TR together, drain the storage.
      - high
      - Gray-coded phase latches on vout (no state has M1 with M2 or M3 with M4), a vout-domain reset from rst_n and a power-on circuit, level exits after blanking.
-     - sequence bench from reset at code 0, 32 and 64. The starts from the forbidden states are not covered yet: a forced EXT start stopped at its first time step and a forced TR start is unphysical at the operating point, so both wait for a power-up transient (signoff/pending).
+     - sequence bench from reset at code 0, 32 and 64, and from the latches forced into EXT and TR with the inductor at zero current (rows startup and startup_current at typ and slow).
    * - 11
      - R(M2) falls to about 0.5 ohm at 3.3 V, so the ZCC error exceeds 15 % of the peak at fast.
      - high
@@ -110,3 +110,63 @@ Four further cases were raised by reading the plan and the specification. Each i
      - The short circuit starts asynchronously to the clock and ends on an edge, so its length varies by up to one clock between half-cycles, which doubles the random decision error. in_sc also has no synchroniser.
      - still open
      - The counter samples in_sc with one flop and counts the first edge as clock 1, so every SC lasts between code and code + 1 clocks. The faster clock with a prescaler restarted at SC entry, and the phase variation in the model, are listed in signoff/pending.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was simulated at every corner and the revised plan was read again by a reviewer with no part in it. The first four rows below come from the simulations, the others from the reading (numbered as in that review).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - M1, a PMOS with its gate at ground, stops conducting once vrec falls near its threshold, so about 1.06 V stays on Cp at typ (14.4 % of the peak energy) and efficiency misses 75 %.
+     - high
+     - M1N, an 8 mm NMOS beside M1, gate driven from vout in EXT; the nvc doubled to 12 mm PMOS and 6 mm NMOS per side; M1 at 16 mm and M4 at two stacked 10 mm devices for the 1.6 V gate drive.
+     - extraction bench, rows efficiency_typ and efficiency, and its loss shares (loss_*_pct).
+   * - B
+     - Between M4 off and M3 on, lx overshoots to vout + 1.2 V, so M4 sees 3.56 V (typ) and 3.98 V (slow_high); the keeper node swings to -0.48 V.
+     - high
+     - M4 stacked with the upper gate on vout; the keeper replaced (see 16).
+     - switching bench, row gate_stress over every sg13_hv device. Still unmet at the 3.3 V corners (signoff/pending).
+   * - C
+     - The PULSE clock's corners are breakpoints, so the extraction run spends most of its 45,000 time points on clock edges in OC.
+     - medium
+     - Not fixed. A smooth clock with one breakpoint per edge keeps the SC timing but needs steps of 4 us or more to pay off, and those steps stopped in the peak detector (doc/failures.md).
+     - Not covered. The CPU of each bench is listed in the README, and the budget is open in signoff/pending.
+   * - D
+     - The comparator had no boost near zero current.
+     - medium
+     - A detector on vx adds 8 uA to stage 1 and 20 uA to stage 2 below about 1 V, and triples the stage-3 sink so the trip point stays.
+     - comparator_timing bench, rows zvc_delay and zcc_error (zvc_delay unmet on the extracted layout).
+   * - 14
+     - M1N's gate at vout = 3.3 V sees 3.5 V while vx runs below ground during the ZVC delay.
+     - high
+     - Partly: make-before-break at ZVC keeps vx near -iL R(M2). The gate level below vout is not built.
+     - switching bench, row gate_stress (unmet at slow_high and fast).
+   * - 15
+     - Both ends of the inductor land on junctions at the EXT-to-TR hand-over.
+     - high
+     - M2 turns on before M1 and M1N turn off (make-before-break at ZVC); M4 is stacked. M3 is still triggered from M4's gate, not from lx.
+     - switching bench, gate_stress_max_v and junction_forward_max_v; row zvc_chain.
+   * - 16
+     - The one-shot pull-up from vout forward-biases the keeper's drain into the vrec well.
+     - high
+     - No pull-up and no keeper. vrec is held at ground in SC and TR, g1 is held low in SC, EXT and TR and follows vrec through 1 Mohm of rhigh in OC.
+     - switching bench, junction_forward_max_v over every device.
+   * - 17
+     - The early-extraction window had no margin and no reference.
+     - high
+     - A PNP bandgap in the peak detector sets a level of 3.05 to 3.25 V.
+     - peak_detector bench, rows early_extraction_level (five corners), early_extraction_level_mismatch (30 samples at slow_hot) and reference_startup. The 53 Hz model case is not built.
+   * - 18
+     - The short circuit's length follows the phase of the vibration against the clock, a 0.6 to 1.0 % difference between compared peaks.
+     - medium
+     - Goes to the model, which is not built.
+     - Not covered (signoff/pending, clock-prescaler).
