@@ -96,12 +96,12 @@ Four further cases were raised by reading the plan and the specification. Each i
      - Where it stands
    * - 1
      - A 2.9 V early-extraction level lies inside the allowed steady range. At 53 Hz and code 164 the search drive gives about 2.93 V, extraction then comes before the peak, the following short circuits end early, and the amplitude collapses and restarts.
-     - still open
-     - The drawn threshold measures 2.91 V (fast) to 3.15 V (slow_high) in the peak_detector bench, so it is above 3.0 V at every corner but fast. The rule for the next cut is a threshold between 3.0 V and the device limit at every corner, and a model calibration run near 53 Hz with the largest steady peak, both listed in signoff/pending.
+     - partly fixed
+     - The level now lies between 3.05 V and 3.25 V at the five corners and over 30 mismatch samples at slow_hot (peak_detector bench, rows early_extraction_level and early_extraction_level_mismatch). The model run near 53 Hz with the largest steady peak is not built (signoff/pending).
    * - 2
      - Nothing in the IP defines the early-extraction level, so a junction or threshold voltage sets it and temperature alone moves it by about 0.6 V.
-     - still open
-     - The first cut uses the gate voltage of a long NMOS at a chosen current density, and the bench shows a 0.24 V spread over the five corners. A temperature-compensated reference with its own power and start-up rows is listed in signoff/pending.
+     - fixed
+     - A PNP bandgap biased from the detector's own mirror sets the level. It is self-biased, so it has a start-up bench and row (reference_startup), and its supply is inside the detector's power row.
    * - 3
      - Extraction takes vrec to 0 V after the hold switch has opened, the 10 pF upper capacitor drives the tap about 2 V below ground, and both holds lose charge through their switches.
      - fixed
