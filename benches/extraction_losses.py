@@ -5,31 +5,14 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wrdata import RecordError, read_record
+
 CP = 24e-9
 R_INDUCTOR = 4.79
 COLUMNS = ["vpa", "vpb", "vrec", "vx", "lx", "vout", "il", "pk", "s0", "s1",
            "i_m1", "i_m1n", "i_m2", "i_m3", "i_m4"]
 LOSSES = ["residual", "nvc", "m1", "m1n", "m4", "inductor_ext", "inductor_tr", "m2", "m3", "other"]
-
-
-class RecordError(Exception):
-    pass
-
-
-def read_record(path):
-    """wrdata writes a time column before every vector; returns time and named columns."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise RecordError(f"{path}: {error}") from error
-    if data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 2:
-        raise RecordError(f"{path}: expected {2 * len(COLUMNS)} columns, found {data.shape[1]}")
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: values that are not numbers")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise RecordError(f"{path}: time runs backwards")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
 
 
 def rising(time, signal, level):
@@ -104,7 +87,7 @@ def losses(time, columns, cycle):
 
 
 def judge(folder):
-    time, columns = read_record(folder / "extraction_record.txt")
+    time, columns = read_record(folder / "extraction_record.txt", COLUMNS)
     results = [losses(time, columns, cycle) for cycle in half_cycles(time, columns)]
     efficiency, shares = min(results, key=lambda item: item[0])
     figures = {"loss_efficiency_pct": efficiency}

@@ -5,30 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wrdata import RecordError, read_record
+
 CLOCK = 32e-6
 RESET_END = 1.1e-6
 CYCLE = ["SC", "OC", "EXT", "TR"]
 COLUMNS = ["s0", "s1", "in_sc", "vout", "code", "vrec"]
-
-
-class RecordError(Exception):
-    pass
-
-
-def read_record(path):
-    """wrdata writes a time column before every vector; returns time and named columns."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise RecordError(f"{path}: {error}") from error
-    if data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 2:
-        raise RecordError(f"{path}: expected {2 * len(COLUMNS)} columns, found {data.shape[1]}")
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: values that are not numbers")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise RecordError(f"{path}: time runs backwards")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
 
 
 def states(time, columns):
@@ -78,7 +61,7 @@ def extracted_peaks(intervals, time, vrec):
 
 
 def judge(folder):
-    time, columns = read_record(folder / "sequence_record.txt")
+    time, columns = read_record(folder / "sequence_record.txt", COLUMNS)
     code = int(round(float(np.median(columns["code"]))))
     ordered, kept = in_order(states(time, columns))
     full_cycles = ordered and [name for name, _, _ in kept[:9]] == CYCLE * 2 + ["SC"]
