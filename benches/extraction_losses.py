@@ -1,12 +1,11 @@
 """Where the piezo energy goes in each extraction, from the extraction bench's record."""
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from wrdata import RecordError, read_record
+from wrdata import RecordError, read_record, report
 
 CP = 24e-9
 R_INDUCTOR = 4.79
@@ -95,17 +94,5 @@ def judge(folder):
     return figures
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = judge(folder)
-    except RecordError as error:
-        print(f"extraction_losses: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report(judge, "extraction_losses"))

@@ -1,12 +1,11 @@
 """Phase order and short-circuit length from the sequence bench's records."""
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from wrdata import RecordError, read_record
+from wrdata import RecordError, read_record, report
 
 CLOCK = 32e-6
 RESET_END = 1.1e-6
@@ -80,17 +79,5 @@ def judge(folder):
     return figures
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = judge(folder)
-    except RecordError as error:
-        print(f"sequence_check: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report(judge, "sequence_check"))

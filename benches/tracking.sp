@@ -44,8 +44,9 @@ let want = v(expected_level)[0]
 meas tran vrec_max max v(xip.vrec)
 meas tran newer_v max v(xip.xsns.hold_a) from=10.2m to=10.4m
 let older = v(xip.xsns.hold_b)[n]
+* the expected code comes back from the matrix solution, so compare within half a code
 let right = 0
-if final = want
+if abs(final - want) < 0.5
   let right = 1
 end
 echo "right_decision = $&right"

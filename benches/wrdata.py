@@ -1,4 +1,8 @@
 """Records written by ngspice's wrdata, which puts a time column before every vector."""
+import os
+import sys
+from pathlib import Path
+
 import numpy as np
 
 
@@ -20,3 +24,16 @@ def read_record(path, columns):
     if np.any(np.diff(time) < 0):
         raise RecordError(f"{path}: time runs backwards")
     return time, {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
+
+
+def report(judge, label):
+    """Runs judge on the run folder and prints its figures; a bad record exits non-zero."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = judge(folder)
+    except RecordError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0

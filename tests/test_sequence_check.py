@@ -115,3 +115,9 @@ def test_no_extraction_gives_no_peak_figure(tmp_path):
     figures = sequence_check.judge(make_folder(tmp_path, phases))
     assert "extracted_peak_min_v" not in figures
     assert figures["phases_in_order"] == 0
+
+
+def test_report_exits_non_zero_without_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert sequence_check.report(sequence_check.judge, "sequence_check") == 1
+    assert "sequence_check:" in capsys.readouterr().err

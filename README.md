@@ -4,61 +4,119 @@ SSECE is a self-tuning piezoelectric harvesting interface for IHP SG13G2. It tak
 
 ```
  piezo pa,pb ──┬──────────── M0 (short) ─────────────┐
-               └─ nvc ── vrec ─ M1 ─ vx ─ L 220u ─ lx ─ M3 ── vout (storage)
-                   │              M2 to gnd      M4 to gnd
-                   │               │ vx
-   peak_detector ◄─┤      zc_comparator (ZVC/ZCC) ──► zc
-   power_sense   ◄─┘                                   │
+               └─ nvc ── vrec ─ M1 ∥ M1N ─ vx ─ L 220u ─ lx ─ M3 ── vout (storage)
+                   │                M2 to gnd       M4 (two stacked) to gnd
+                   │                  │ vx
+   peak_detector ◄─┤       zc_comparator (ZVC/ZCC, drawn) ──► zc
+   power_sense   ◄─┘                                     │
         │ up              power_stage: drivers, level shifters, phase latches
         ▼                        ▲ sc_done      │ in_sc
    ssece_ctrl (SystemVerilog, vcore): SC counter, search
    bias_mirror: 100 nA from the bench, scaled copies to every block
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `ip/` on sg13_hv devices, and the top `ip/ssece.spice` holds instances only. The controller is `rtl/ssece_ctrl.sv`; in the whole-circuit decks it runs in Icarus through ngspice's d_cosim with bridges that have real edges and output resistance (`ip/ssece_logic.spice`).
+Every analog block is a hand-written SPICE subcircuit in `ip/` on sg13_hv devices, and the top `ip/ssece.spice` holds instances only. The comparator is also drawn (`layout/zc_comparator.py`, picture in `doc/zc_comparator_layout.png`) and every whole-circuit bench simulates its extracted netlist. The controller is `rtl/ssece_ctrl.sv`; in the whole-circuit decks it runs in Icarus through ngspice's d_cosim with bridges that have real edges and output resistance (`ip/ssece_logic.spice`).
+
+## Power stage
+
+In EXT the piezo is emptied through the nvc, M1 (16 mm PMOS) and M1N (8 mm NMOS) into the inductor. M1N carries the last volt, which M1 cannot pass once vrec falls near its threshold. At ZVC, M2 turns on before M1N turns off, so vx never falls onto M2's junction, and the vrec discharge switch then holds vrec at ground through TR and SC. M1's gate is held low in SC, EXT and TR and follows vrec through 1 Mohm in OC. M4 is two stacked 10 mm NMOS with the upper gate on vout, so neither half sees more than vout when lx flies up to M3's well diode.
 
 ## Results
 
-Figures come from the schematic (every block is still schematic; the comparator is not drawn yet), simulated with the kit's models by `signoff` at each corner. The typical-corner figures of the sequence, tracking and controller_power rows come from `signoff sim signoff/ssece.toml BENCH --corner typ` on this revision; every other figure comes from the `signoff run` of revision e6ada0f on a clean clone, whose simulations this revision repeats unchanged (three bench fixes since then touch only how figures are recorded and the comparator bench's ramp). A dash means the run stopped with "timestep too small" before it gave a figure, so the row fails there. "Not read" marks sequence figures whose records were lost to a path bug in the run that was read (the simulations themselves completed there); the bug is fixed in this revision. The offset sigma takes 29 samples from that run and sample 4 from a rerun of its deck after the bench's ramp was widened (doc/failures.md).
+All figures below come from `signoff` runs of this revision on a clean clone (8 cores), with the drawn comparator simulated from its extracted netlist and every other block from its schematic. The whole-circuit rows (extraction, sequence, low-voltage yield, switching, tracking, controller power) were read from one `signoff run signoff/ssece.toml` that was stopped once these rows had run, and from `signoff sim` of the remaining benches (start-up cases, switching, tracking, controller power, block benches), with the same decks. A dash marks a corner where the row is not set.
 
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
-| efficiency_typ (%) | >= 75 at typ | 71.3 | | | | |
-| efficiency (%) | >= 70 | 71.3 | - | 65.2 | 70.8 | 74.4 |
-| zcc_residual (%) | <= 15 | 1.9 | - | 2.3 | 5.0 | 3.0 |
-| offset_sigma (mV) | <= 4, 30 samples at slow | | 2.1 | | | |
-| sequence_typ | 1 at code 0 and 64 | 1, 1 | | | | |
-| sequence | 1 at code 0 and 64 | 1, 1 | -, not read | not read | -, not read | not read |
-| sc_duration (clocks) | <= 1 | 0.46 | not read | not read | not read | not read |
-| low_voltage_yield | 1 in 30 of 30 samples | | fails: samples 2, 4, 7 and 19 stop | | | |
-| tracking | 1 for cases 1 and 2 | 1, 1 (160 and 208) | | | | |
-| controller_power (uW) | <= 2 at typ | 0.83 (0.65 analog, 0.18 logic) | | | | |
+| efficiency_typ (%) | >= 75 at typ | 79.1 | | | | |
+| efficiency (%) | >= 70 | 79.1 | 73.0 | 72.3 | 80.4 | 83.9 |
+| zcc_residual (%) | <= 15 | 3.1 | 1.9 | 1.8 | 5.1 | 2.9 |
+| offset_sigma (mV), extracted | <= 4, 30 samples at slow | | 2.16 | | | |
+| sequence_typ, sequence (code 0, 64) | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| sc_duration (clocks) | <= 1 | 0.38 | 0.32 | 0.12 | 0.40 | 0.91 |
+| low_voltage_yield | 1 in 30 of 30 samples at slow | | fails: samples 3, 4 and 15 stop | | | |
+| tracking (case 1, 2) | 1 | TRACKING | | | | |
+| controller_power (uW) | <= 2 at typ | POWER | | | | |
 | calibration_52, calibration_56, sece_gain_52, model_agreement | model rows | not built | | | | |
 | logic_bench, flow_violations, slack_slow, slack_fast | logic rows | not built | | | | |
 
-Other figures of the same runs (schematic): the residual on Cp after an extraction is 1.06 V at typ (0.98 V fast, 1.13 V slow_high), the inductor peaks near 25 mA, the highest vrec is 2.79 V, and the worst gate stress on the piezo-side devices reaches 3.56 V at typ and 3.98 V at slow_high, above the 3.3 V rating. The logic synthesizes to 422 kit cells and draws about 181 nW at typ (`rtl/logic_power.sh`, gate-level activity of code 64 at 52 Hz).
+Rows of the project's own configuration:
 
-Every row that is not met is on `signoff/pending` with its reason, and `doc/failures.md` keeps the design failures met so far.
+| row | limit | typ | slow | slow_hot | slow_high | fast |
+|---|---|---|---|---|---|---|
+| gate_stress (V), every sg13_hv device | <= 3.3 | 3.18 | 3.11 | 3.13 | 3.89 | 3.81 |
+| zvc_chain (ns), ZVC to M2 on and M1N, M4 off | <= 40 | 43.7 | 48.0 | 50.4 | 49.0 | 55.6 |
+| startup (forced EXT, forced TR, code 64) | 1 | 1, 1 | 1, 1 | - | - | - |
+| startup_current (mA) | <= 10 | 0.0004, 0.061 | 0.0004, 0.090 | - | - | - |
+| zvc_delay (ns), comparator alone, extracted | <= 20 | 22.8 | 23.4 | 23.3 | 24.7 | 22.9 |
+| zcc_error (mV), extracted | -2 to 2 | 0.77 | 0.35 | 0.29 | 1.28 | 0.60 |
+| early_extraction_level (V) | 3.05 to 3.25 | 3.170 | 3.128 | 3.129 | 3.167 | 3.210 |
+| early_extraction_level_mismatch (V), 30 samples | 3.05 to 3.25 | - | - | 3.095 to 3.154 | - | - |
+| pk_delay (ms), 2.9 V and 1.0 V peaks | <= 0.2 | 0.163 | 0.155 | 0.190 | 0.163 | 0.172 |
+| pk_hold, pk_reset | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| peak_detector_power (nW) | <= 400 at typ | 349 | - | - | - | - |
+| reference_startup (ms) | <= 1 | 0.49 | 0.64 | 0.52 | 0.63 | 0.34 |
+| hold_droop (mV) at fast | -1 to 1 | - | - | - | - | -0.23 |
+| bias_copies (%) | -10 to 10 | 2.5 | 0.5 | 0.8 | 3.8 | 3.9 |
+
+The zc_comparator configuration (kind analog) passes DRC with zero errors, LVS, extraction and its offset_sigma row (2.16 mV on the extracted layout), and catches both planted faults (`signoff run signoff/zc_comparator.toml`: SIGNOFF PASS, 521 s wall, 1,399 CPU-seconds).
+
+Where the energy goes, as shares of the piezo energy at the peak (extraction bench, the lower of the two half-cycles, `loss_*_pct`):
+
+| loss (%) | typ | slow | slow_hot | slow_high | fast |
+|---|---|---|---|---|---|
+| charge left on Cp | 3.1 | 3.9 | 3.0 | 4.2 | 2.3 |
+| nvc | 7.5 | 8.0 | 8.6 | 7.8 | 7.2 |
+| M1, M1N | 0.5, 0.2 | 1.2, 0.5 | 1.3, 0.4 | 0.3, 0.2 | 0.2, 0.2 |
+| M4 | 0.7 | 0.8 | 1.1 | 1.1 | 1.8 |
+| inductor in EXT, in TR | 5.3, 2.6 | 5.0, 3.7 | 5.1, 3.7 | 5.1, 2.0 | 5.6, 2.1 |
+| M2, M3 | 0.8, 0.9 | 1.8, 1.9 | 2.2, 2.1 | 0.5, 1.1 | 0.5, 1.6 |
+| balance | -0.5 | 0.1 | 0.0 | -2.6 | -5.4 |
+
+The balance closes the table. It holds M3's leakage over the half-cycle, and it goes negative where M3's well diode carries part of the transfer during the dead times, which the efficiency (energy through M3's channel) does not count. The residual on Cp is measured at the end of TR, after the nvc has drained it into the held vrec.
+
+Other figures of the same runs: the residual on Cp is 0.41 V (fast) to 0.56 V (slow_high), the inductor peaks near 26.5 mA, the highest vrec is 2.79 V, and the early-extraction reference draws most of the peak detector's 349 nW. The logic synthesizes to 422 kit cells and draws about 181 nW at typ (`rtl/logic_power.sh`, from the first circuit's notes, not rerun).
+
+## CPU
+
+CPU seconds of one run of each bench, read from `/usr/bin/time` on `signoff sim` at the corner named, on this revision's decks with other simulations sharing the 8 cores (so within about 20 %). The whole sign-off is about 600 CPU-minutes against the 200 it should stay within (signoff/pending, ci-cpu_budget), so on a 2-core machine it would not finish inside CI's 120 minutes.
+
+| bench | runs in the sign-off | CPU per run (s) | sign-off total (CPU-min) |
+|---|---|---|---|
+| extraction (29.4 ms) | 5 | about 830 (typ) | 70 |
+| sequence (15 to 17 ms, nominal and start-up cases) | 19 | 460 to 630 | 170 |
+| sequence, low_voltage_yield (30 samples at slow) | 30 | about 550 | 275 |
+| switching | 5 | 135 to 165 | 13 |
+| tracking | 2 | about 600 | 20 |
+| controller_power (29.4 ms) | 1 | about 850 | 14 |
+| comparator_offset (30 samples at slow, extracted) | 30 | about 20 | 10 |
+| comparator_timing, peak_detector (with 30 samples), peak_detector_startup, power_sense, bias_mirror | 51 | 2 to 20 | 14 |
+| signoff/zc_comparator.toml (DRC, LVS, extraction, offset_sigma, two faults) | | | 23 |
+
+The CI time of the run that made the figures above is not known, since that run was stopped once the whole-circuit rows had run (the first circuit's sign-off took 78 minutes and 496 CPU-minutes on 8 cores).
+
+Every row that is not met is on `signoff/pending` with its reason, and `doc/failures.md` keeps the design failures and each attempt at a missed limit.
 
 ## Using it
 
-The tools are the ones on this machine's image (ngspice 45, Icarus 13, Yosys with read_slang, OpenSTA, the IHP SG13G2 kit under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` means signed off; SIGNOFF OPEN means that every failure is on `signoff/pending`.
+The tools are the ones on this machine's image (ngspice 45, Icarus 13, KLayout 0.30 with the kit's PCells, Magic and Netgen, Yosys with read_slang, OpenSTA, the IHP SG13G2 kit under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`.
 
 ```
 make main      # the whole circuit at the typical corner (extraction bench)
 make test      # measurement-code tests and the logic's Icarus tests
+make layout    # the drawn comparator, build/gds/zc_comparator.gds
 ```
 
-`make sim BENCH=sequence CORNER=slow` runs one bench at one corner, and `make signoff` runs every check. `make conditions` regenerates `benches/harvester_conditions.inc` (settled harvester states and drive levels) from the model in `model/`.
+`make sim BENCH=sequence CORNER=slow` runs one bench at one corner, and `make signoff` runs every check of both configurations. `make conditions` regenerates `benches/harvester_conditions.inc` (settled harvester states and drive levels) from the model in `model/` in about two minutes. `make layout-png` redraws the layout picture.
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | ip/ | one leaf block a file, the logic bridge and the top |
+| layout/ | the comparator's layout script and its picture script |
 | rtl/ | the controller, its co-simulation shell and the power estimate |
 | benches/ | ngspice decks, bench models, the generated harvester conditions, the measurement scripts |
 | model/ | the linear harvester under ideal SSECE switching |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | measurement-code tests and the logic's Icarus benches |
-| doc/ | design review table and design failures |
+| signoff/ | the configurations, the locked limits and the pending list |
+| tests/ | measurement-code tests, the logic's Icarus benches and the planted faults |
+| doc/ | design review table, design failures, layout picture |
