@@ -34,8 +34,8 @@ All figures below come from `signoff` runs of this revision on a clean clone (8 
 | sequence_typ, sequence (code 0, 64) | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | sc_duration (clocks) | <= 1 | 0.38 | 0.32 | 0.12 | 0.40 | 0.91 |
 | low_voltage_yield | 1 in 30 of 30 samples at slow | | fails: samples 3, 4 and 15 stop | | | |
-| tracking (case 1, 2) | 1 | TRACKING | | | | |
-| controller_power (uW) | <= 2 at typ | POWER | | | | |
+| tracking (case 1, 2) | 1 | 1, 1 (160 and 208) | | | | |
+| controller_power (uW) | <= 2 at typ | 1.00 (0.82 analog, 0.18 logic) | | | | |
 | calibration_52, calibration_56, sece_gain_52, model_agreement | model rows | not built | | | | |
 | logic_bench, flow_violations, slack_slow, slack_fast | logic rows | not built | | | | |
 
@@ -74,7 +74,7 @@ Where the energy goes, as shares of the piezo energy at the peak (extraction ben
 
 The balance closes the table. It holds M3's leakage over the half-cycle, and it goes negative where M3's well diode carries part of the transfer during the dead times, which the efficiency (energy through M3's channel) does not count. The residual on Cp is measured at the end of TR, after the nvc has drained it into the held vrec.
 
-Other figures of the same runs: the residual on Cp is 0.41 V (fast) to 0.56 V (slow_high), the inductor peaks near 26.5 mA, the highest vrec is 2.79 V, and the early-extraction reference draws most of the peak detector's 349 nW. The logic synthesizes to 422 kit cells and draws about 181 nW at typ (`rtl/logic_power.sh`, from the first circuit's notes, not rerun).
+Tracking case 1 ends at code 160 and case 2 at 208 (holds 0.359 V newer against 0.306 V older, and 0.309 V against 0.466 V); case 1 was first read as wrong by an exact comparison in the deck, and the figure above is from the rerun after that fix (doc/failures.md). Other figures of the same runs: the residual on Cp is 0.41 V (fast) to 0.56 V (slow_high), the inductor peaks near 26.5 mA, the highest vrec is 2.79 V, and the early-extraction reference draws most of the peak detector's 349 nW. The logic synthesizes to 422 kit cells and draws about 181 nW at typ (`rtl/logic_power.sh`, from the first circuit's notes, not rerun).
 
 ## CPU
 
