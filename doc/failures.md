@@ -127,7 +127,7 @@ A trial with the stage-1 boost at 16 uA, the stage-2 boost at 40 uA and a 4 uA d
 With the power stage of this revision, the extraction bench stopped at typ 0.27 ms into the first OC (the slope stage drifting while vrec sat at 0 V, unarmed) and at slow at the first peak ("trouble with node vx", while the slope stage's fall node switched). With the bandgap detector it stopped at typ when vrec crossed the 0.4 V arm level, while lowv switched (the reported device was a PNP of the reference). Each time a current-starved node swung about 1 V on 2 to 5 fF, below the charge the truncation check looks at. Fixed as in the phase latches: every slow logic node of the detector carries MIM (24 fF, 13 fF on y and w, where 24 fF took the pk delay at slow_hot to 0.209 ms). The extraction bench then ran through at typ (79.0 %) and slow (73.0 %), schematic, bandgap detector.
 
 ## Low-voltage yield: mismatch runs stopping at the reference's clamp diode (peak_detector, second attempt)
-In the full sign-off run of this revision, mismatch samples 3 and 4 of the sequence bench at slow stopped with "timestep too small" at their first peak (5.89 and 6.44 ms), naming the p+/n-well clamp diode from vref to vout in the peak detector's reference. The nominal sequence runs pass at every corner. This is the second recorded attempt at the low_voltage_yield row (the first circuit stopped in samples 2, 4, 7 and 19 at node vx). The reference also runs without the clamp diodes when the peak_detector deck allows 500 Newton steps for its operating point, but that version stopped the extraction bench at typ in the third OC in a trial with the first circuit's power stage, so it was not taken into the sign-off run without a full rerun.
+In the sign-off of this revision, mismatch samples 3, 4, 15, 18, 25, 26 and 28 of the sequence bench at slow stopped with "timestep too small" at their first peak (5.89 ms in sample 3, 6.44 ms in sample 4), naming the p+/n-well clamp diode from vref to vout in the peak detector's reference. The nominal sequence runs pass at every corner. This is the second recorded attempt at the low_voltage_yield row (the first circuit stopped in samples 2, 4, 7 and 19 at node vx). The reference also runs without the clamp diodes when the peak_detector deck allows 500 Newton steps for its operating point, but that version stopped the extraction bench at typ in the third OC in a trial with the first circuit's power stage, so it was not taken into the sign-off run without a full rerun.
 
 ## Tracking case read as wrong with the right code (tracking bench)
 With this revision, tracking case 1 ended at code 160, the expected move from 128, but printed right_decision = 0. The deck compared the code with the expected level read back from a 160 V bench source by exact equality, and in the whole-circuit matrix that level came back a rounding error away from 160. Fixed by comparing within half a code.
