@@ -23,7 +23,7 @@ In EXT the piezo is emptied through the nvc, M1 (16 mm PMOS) and M1N (8 mm NMOS)
 
 ## Results
 
-All figures below come from `signoff` runs of this revision on a clean clone (8 cores), with the drawn comparator simulated from its extracted netlist and every other block from its schematic. They were read from the `.ci/run` of revision 35fed9c on a clean clone (SIGNOFF OPEN for ssece with every failure on signoff/pending, SIGNOFF PASS for zc_comparator; 67 minutes and 510 CPU-minutes on 8 cores), which repeated every figure of the earlier `signoff` runs used while designing. A dash marks a corner where the row is not set.
+All figures below come from `signoff` runs of this revision on a clean clone (8 cores), with the drawn comparator simulated from its extracted netlist and every other block from its schematic. They were read from the `.ci/run` of revision 35fed9c on a clean clone (SIGNOFF OPEN for ssece with every failure on signoff/pending, SIGNOFF PASS for zc_comparator; 67 minutes and 510 CPU-minutes on 8 cores), whose values.csv gives every figure of the tables below. A dash marks a corner where the row is not set.
 
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
