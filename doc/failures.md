@@ -133,4 +133,4 @@ In the sign-off of this revision, mismatch samples 3, 4, 15, 18, 25, 26 and 28 o
 With this revision, tracking case 1 ended at code 160, the expected move from 128, but printed right_decision = 0. The deck compared the code with the expected level read back from a 160 V bench source by exact equality, and in the whole-circuit matrix that level came back a rounding error away from 160. Fixed by comparing within half a code.
 
 ## ZVC to the power switches above 40 ns (power_stage, first attempt)
-The switching bench gives 43.7 ns (typ) to 55.6 ns (fast) from vx falling through 0 V to the last of M2 on, M1N off and M4 off, against 40 ns. About 23 ns is the extracted comparator; the rest is the phase latch, the decode and the drivers. Taking one inverter out of the M2 and M1N paths did not move the figure at slow (47 ns before, 48 ns after), so the latch and decode, not the buffer depth, set most of the remaining time. Not fixed: the next step is to drive M2 and the M1N turn-off from zc directly, ahead of the latch, with the latch only confirming the phase.
+The switching bench gives 43.7 ns (typ) to 55.6 ns (fast) from vx falling through 0 V to the last of M2 on, M1N off and M4 off, against 40 ns. About 23 ns is the extracted comparator; the rest is the phase latch, the decode and the drivers. Taking one inverter out of the M2 and M1N paths brought the chain at slow from 55.9 ns to 48.0 ns (M2 on from 47 ns to 39.5 ns), which is still 8 ns over. Not fixed: the next step is to drive M2 and the M1N turn-off from zc directly, ahead of the latch, with the latch only confirming the phase.
