@@ -1,16 +1,14 @@
 """Worst gate-oxide and junction stress over every sg13_hv device, from the switching bench's raw file."""
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wrdata import RecordError, report
+
 DEVICE_NODE = re.compile(r"v\(n\.(?P<device>.+)\.nsg13_hv_(?P<kind>[np])mos#(?P<node>gp|si|di|bp)\)$")
-
-
-class RecordError(Exception):
-    pass
 
 
 def read_raw(path):
@@ -91,18 +89,11 @@ def worst(vectors):
     return gate, junction
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        gate, junction = worst(read_raw(folder / "switching.raw"))
-    except RecordError as error:
-        print(f"gate_stress: {error}", file=sys.stderr)
-        return 1
-    print(f"gate_stress_max_v = {gate[0]:.4g}")
-    print(f"junction_forward_max_v = {junction[0]:.4g}")
+def judge(folder):
+    gate, junction = worst(read_raw(folder / "switching.raw"))
     print(f"worst gate: {gate[1]} at {gate[2]:.7g} s; worst junction: {junction[1]} at {junction[2]:.7g} s")
-    return 0
+    return {"gate_stress_max_v": gate[0], "junction_forward_max_v": junction[0]}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report(judge, "gate_stress"))
