@@ -11,9 +11,14 @@ RCORE vcore_src vcore 10
 * 100 nA reference, counted from the storage
 IBIAS vout ibias 100n
 
-* counter clock: 31.25 kHz, 20 ns edges, 1 kohm; first edge one period in
-VCLK clk_src 0 PULSE(0 {vcore} 31u 20n 20n 15.98u 32u)
+* counter clock: 31.25 kHz, 20 ns edges (10 to 90 %), 1 kohm; first rising edge one period in
+* The edges are a tanh of a sine, so they set no breakpoints, and the step can grow between
+* them. VMARK puts one breakpoint 15 ns after each rising edge, where the clock is past 90 %,
+* so the logic sees every edge that it acts on within 15 ns of its time.
+BCLK clk_src 0 V={vcore/2}*(1+tanh(sin(6.283185307179586*31.25k*(time-31.01u))/1.787m))
 RCLK clk_src clk 1k
+VMARK clk_mark 0 PWL(0 0 31.025u 1 63.025u 0) r=31.025u
+RMARK clk_mark 0 1meg
 
 * reset released after 1 us
 VRST rst_src 0 PWL(0 0 1u 0 1.02u {vcore})

@@ -134,3 +134,9 @@ With this revision, tracking case 1 ended at code 160, the expected move from 12
 
 ## ZVC to the power switches above 40 ns (power_stage, first attempt)
 The switching bench gives 43.7 ns (typ) to 55.6 ns (fast) from vx falling through 0 V to the last of M2 on, M1N off and M4 off, against 40 ns. About 23 ns is the extracted comparator; the rest is the phase latch, the decode and the drivers. Taking one inverter out of the M2 and M1N paths brought the chain at slow from 55.9 ns to 48.0 ns (M2 on from 47 ns to 39.5 ns), which is still 8 ns over. Not fixed: the next step is to drive M2 and the M1N turn-off from zc directly, ahead of the latch, with the latch only confirming the phase.
+
+## Sign-off CPU above 200 CPU-minutes (benches, second attempt)
+With the detector's transition loads in place, the tanh clock of the entry above runs through with one PWL breakpoint 15 ns after each rising edge. The logic acts on rising edges only, so the falling edges get none. On the extraction bench at typ (code 64, 29.4 ms, schematic blocks and extracted comparator) it takes 19,239 accepted time points instead of about 45,000, and gives the same efficiency (79.057 %) and a zcc_residual of 3.22 % instead of 3.09 %. The first SC of a 3 ms trial ended 11 ns later than with the PULSE clock. The sequence bench at typ and code 64 took 246 s of wall time with the machine about half loaded (460 to 630 s before), and tracking case 1 about 150 s (600 s), with the same codes and held samples.
+- The switching events now set the CPU. Each flip of a phase latch, with its decode and drivers, takes 600 to 1,200 time points of 5 to 20 ps, about 40 for every gate edge at reltol 1e-4. A half-cycle costs about 4,000 such points against 1,800 for the OC between the peaks.
+- reltol 1e-3, ngspice's default, halves the event points. Every whole-circuit trial at 1e-3 or 5e-4 stopped with timestep too small, in the first OC (2.33 to 3.37 ms, with the arm-level node above or the slope nodes y and w of the detector swinging on nanoamperes) or at the first peak. The reported device was a clamp diode or a PNP of the reference, but the run also stopped with the reference replaced by a source, so the reference is not the cause. 3e-4 ran through with only 15 % fewer points. The decks stay at 1e-4.
+- Not met: the whole sign-off is estimated near 250 CPU-minutes with the new clock, against 200. The next steps are a detector whose slow nodes survive reltol 1e-3, and fewer gate stages between the phase latches and the drivers.
