@@ -6,7 +6,7 @@ BENCH ?= extraction
 include mk/rtl.mk
 include mk/layout.mk
 
-.PHONY: all main sim test signoff conditions clean
+.PHONY: all main sim test signoff crossings conditions clean
 
 all: rtl layout
 
@@ -24,6 +24,12 @@ test: rtl
 signoff: rtl layout
 	signoff run $(CONFIG)
 	signoff run signoff/zc_comparator.toml
+
+# shortest bench of every block and the whole circuit at the crossed corners, outside the sign-off
+CROSSED := x_fast_low,x_ss_bcs,x_ff_wcs
+crossings: rtl layout
+	signoff sim mk/crossings.toml switching sequence comparator_timing peak_detector power_sense bias_mirror \
+	  --corner $(CROSSED) --samples 0 --at code=64 --at start=0 --out build/crossings -j $(shell nproc)
 
 # settled harvester states and drive levels for the benches (takes about a minute)
 conditions:
