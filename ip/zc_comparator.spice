@@ -28,17 +28,17 @@ XCDELAY bias_late gnd cap_cmim w=12u l=12u
 * FIRST STAGE
 XMTAIL tail bias_c vout vout sg13_hv_pmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u ; 8 uA
 * Input pair wells sit on vout. The body effect lifts the tail and leaves drain headroom for the loads at 1.6 V.
-XMINP load_gate vx tail vout sg13_hv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 80 um2 each, about 2.2 mV sigma at slow with the wide loads
-XMINN stage1 gnd tail vout sg13_hv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XMLD load_gate load_gate source_left gnd sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMLM stage1 load_gate source_right gnd sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMINP load_gate vx tail vout sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; 80 um2 each for the offset, short and wide for a high gm/Id, so the pair steers on less overdrive
+XMINN stage1 gnd tail vout sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMLD load_gate load_gate source_left gnd sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; wide for a low Vgs, which leaves the pair drain headroom at 1.6 V
+XMLM stage1 load_gate source_right gnd sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * load resistors
 * About 16 kohm keeps load_gate low enough for the input pair to stay saturated at 1.6 V, ss and 0 C.
 * The loads are drawn wide because rhigh mismatch was the second largest offset term.
 XRLEFT source_left dummy_left gnd rhigh w=4u l=48u
 XRRIGHT source_right offset_node gnd rhigh w=4u l=48u
-XROFFSET offset_node gnd gnd rhigh w=4u l=12u ; about -40 mV ZVC offset with the boost on
+XROFFSET offset_node gnd gnd rhigh w=4u l=12u ; about -16 mV ZVC offset with the boost on
 * zc high shorts XROFFSET, and the always-on XMSWD matches the on-resistance of XMSW on the other side.
 XMSW offset_node zc gnd gnd sg13_hv_nmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMSWD dummy_left vout gnd gnd sg13_hv_nmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -57,14 +57,14 @@ XMDIP det_b det vout vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.6
 XMDIN det_b det gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTAILB tail_boost bias_c vout vout sg13_hv_pmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u ; 8 uA
 XMTAILS tail det_b tail_boost vout sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMT2B tail2_boost bias_late gnd gnd sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 20 uA
-XMT2S tail2 det tail2_boost gnd sg13_hv_nmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT2B tail2_boost bias_late gnd gnd sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; 40 uA, stage2 slews most of the ZVC swing
+XMT2S tail2 det tail2_boost gnd sg13_hv_nmos w=16u l=0.6u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; wide, tail2 sits near 0.1 V at fast
 
 * SECOND STAGE
 XMT2 tail2 bias_late gnd gnd sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA
 * stage2 is taken from the load_gate side to keep the Miller capacitance off stage1
-XMP2A mirror2 stage1 tail2 gnd sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMP2B stage2 load_gate tail2 gnd sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMP2A mirror2 stage1 tail2 gnd sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; wide and short for a low Vgs, since load_gate sits near 0.6 V at fast
+XMP2B stage2 load_gate tail2 gnd sg13_hv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XMM2D mirror2 mirror2 vout vout sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMM2 stage2 mirror2 vout vout sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRCLAMP2 stage2 mirror2 gnd rhigh w=0.5u l=100u
@@ -74,9 +74,9 @@ XMS2U stage2 en vout vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.6
 * A copy of a mirror2 branch against a sink of one branch current, so it trips where stage2 equals mirror2.
 XMS3 stage3 stage2 vout vout sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMS3N stage3 bias_late gnd gnd sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* The boost triples this sink along with tail2, so the trip point stays where stage2 equals mirror2.
-XMS3B stage3_boost bias_late gnd gnd sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMS3S stage3 det stage3_boost gnd sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The boost scales this sink by five along with tail2, so the trip point stays where stage2 equals mirror2.
+XMS3B stage3_boost bias_late gnd gnd sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMS3S stage3 det stage3_boost gnd sg13_hv_nmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMS3L stage3 en_b gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * OUTPUT BUFFER

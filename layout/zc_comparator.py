@@ -150,10 +150,9 @@ special = {
 # Clusters follow the signal path, so the fast nets stay short.
 ORDER = [
     "XMENP", "XMENN", "XMIBD", "XMIBS", "XMIBU", "XMIBG", "XMBP", "XMBND", "XMBNL", "XMBN", "XMBCD", "XMBCU", "XRDELAY",
-    "XMTAIL", "XMTAILB", "XMTAILS", "PAIR1", "XMLD", "XMLM", "LOADS", "XROFFSET", "XMSW", "XMSWD", "XRCLAMP",
-    "XMDET", "XMDCAS", "XMDEN", "XMDIN", "XMDPU", "XMDIP",
-    "PAIR2", "XMT2", "XMT2S", "XMT2B", "XMM2D", "XMM2", "XMS2U", "XMS3", "XRCLAMP2",
-    "XMS3N", "XMS3S", "XMS3B", "XMS3L", "XMB1N", "XMB2N", "XMB1P", "XMB2P",
+    "LOADS", "XROFFSET", "XMSW", "XMSWD", "XMDET", "XMDCAS", "XMDEN", "XMDIN", "XMDPU", "XMDIP",
+    "XMTAILB", "XMTAILS", "XMTAIL", "PAIR1", "XMLD", "XMLM", "XRCLAMP", "PAIR2", "XMT2", "XMT2S", "XMT2B",
+    "XMM2D", "XMM2", "XMS2U", "XMS3", "XRCLAMP2", "XMS3N", "XMS3S", "XMS3B", "XMS3L", "XMB1N", "XMB2N", "XMB1P", "XMB2P",
 ]
 covered = {"XMINP", "XMINN", "XMP2A", "XMP2B", "XRLEFT", "XRRIGHT", "XCDELAY"} | set(ORDER) - set(special)
 if covered != set(devices):
@@ -168,6 +167,7 @@ for entry in ORDER:
         row += pieces(entry)
 
 # PLACEMENT
+SWINGING = {"stage1", "mirror2", "stage2", "stage3", "drive", "zc"}
 x = 0.0
 run_start = 0.0
 tap_x = 0.0
@@ -198,6 +198,9 @@ for index, item in enumerate(row):
         else:
             drain, gate, source, _ = devices[name]["nodes"]
             length = devices[name]["l"]
+            if drain in SWINGING:
+                # The gate's Metal2 vertical runs beside the left terminal. A swinging drain is drawn on the right to keep Miller coupling off the gate.
+                drain, source = source, drain
         x = mos("pmosHV" if kind == "P" else "nmosHV", width, length, drain, gate, source, x + 0.9) + 0.6
 
     following = row[index + 1][0] if index + 1 < len(row) else None
