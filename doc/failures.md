@@ -146,3 +146,9 @@ Samples 3 and 4 of the sequence bench at slow, rebuilt by hand from their seeds 
 - The trigger is the detector's trip (fall at 0.54 V and rising) arriving inside a step of 0.4 to 0.6 us, so the next step has to cover quiet, fire, pk and the power stage's EXT entry at once.
 - On a short reproduction (sample 3's state loaded a few points before the stop, the harvester replaced by its current), no detector-side change ran through from all four start points: 200 fF or 1 pF on vref, 100 to 200 fF on the reference, slope-stage, quiet, fire or pk nodes, a weaker pk inverter, the restore switch disabled, arm held high. Cutting pk from the power stage ran through. With the detector removed and pk driven by a 100 ns ramp, 9 of 12 reproductions still stopped at EXT entry or at the ZVC, so the NaN comes from the power stage's switching on a long Newton step, most likely the PSP model evaluated far outside its range. The reproduction is not faithful at long steps (the nominal state also stops in it), so this is not proven.
 - Not fixed. The row stays unmet at 23 of 30 samples. The next step is in the power stage's EXT entry: keep the step short when pk rises, inside the circuit.
+
+## Comparator delay above 20 ns on the extracted layout (zc_comparator)
+The drawn comparator took 22.8 to 24.7 ns from vx through 0 V to zc at half vout (comparator_timing, extracted, five corners), against 18.0 to 19.1 ns on its schematic. Figures below are extracted, comparator_timing at the five corners.
+- Input pair at 40u/2u instead of 20u/4u (same area for the offset, higher gm/Id), stage-1 loads at 20u/1u, stage-2 pair at 20u/1u: 16.7 to 21.2 ns, worst at slow_high. The wiring still added 4 to 5 ns to the stage-2 slew.
+- Plus twice the stage-2 and stage-3 boost currents and a placement that keeps the pair, loads, clamp and stage 2 together (stage1 and load_gate spans from 123 um to 45 um): 13.4 to 21.3 ns, worst at fast, where the boost detector only reaches about 1.2 V. Taking the wiring off one group of nets at a time showed stage2 and mirror2 as the largest term (21.3 to 14.5 ns at fast).
+- Each gate's Metal2 ran beside the drain terminal, about 4 fF of Miller capacitance on every gain device. With the drains of the fast nets drawn on the far terminal: 11.4 to 17.5 ns, met. Halving the load resistors helped slow and cost fast (20.5 ns), so it was not kept. With the stage-2 pair at 20u/0.5u the comparator gives 12.1 to 17.1 ns (worst at fast), zcc_error 0.28 to 0.91 mV, offset sigma 1.87 mV, and the controller power stays at 1.00 uW.
