@@ -4,6 +4,19 @@
 * LEVEL SHIFTERS
 * The HV pull-downs see only vcore on their gates, so they use the short HV length,
 * and the weak 0.3/2 PMOS lets them flip the latch at 1.08 V against 3.3 V.
+* About 55 fF of MIM on each shifter node keeps a fast input edge from kicking it below
+* ground through the input device's gate-drain capacitance.
+XCTAH track_a_hv gnd cap_cmim w=6u l=6u
+XCTAN track_a_hv_n gnd cap_cmim w=6u l=6u
+XCTBH track_b_hv gnd cap_cmim w=6u l=6u
+XCTBN track_b_hv_n gnd cap_cmim w=6u l=6u
+XCSWH swap_hv gnd cap_cmim w=6u l=6u
+XCSWN swap_hv_n gnd cap_cmim w=6u l=6u
+XCSTH strobe_hv gnd cap_cmim w=6u l=6u
+XCSTN strobe_hv_n gnd cap_cmim w=6u l=6u
+XCSCH in_sc_hv gnd cap_cmim w=6u l=6u
+XCSCN in_sc_hv_n gnd cap_cmim w=6u l=6u
+
 * track_a
 XMPITA track_a_core_n track_a vcore vcore sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNITA track_a_core_n track_a gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -56,6 +56,12 @@ X3 n2 n3 vdd gnd ps_inv wn={max(1u,wn/4)} ngn={max(1,floor(ngn/4))} wp={max(2.5u
 X4 n3 out vdd gnd ps_inv wn={wn} ngn={ngn} wp={wp} ngp={ngp}
 .ends
 
+* two-stage buffer, non-inverting
+.subckt ps_buf2 in out vdd gnd wn=40u ngn=4 wp=100u ngp=10
+X1 in n1 vdd gnd ps_inv wn={max(1u,wn/8)} ngn=1 wp={max(2.5u,wp/8)} ngp=1
+X2 n1 out vdd gnd ps_inv wn={wn} ngn={ngn} wp={wp} ngp={ngp}
+.ends
+
 * tapered buffer, inverting
 .subckt ps_buf3 in out vdd gnd wn=40u ngn=4 wp=100u ngp=10
 X1 in n1 vdd gnd ps_inv wn={max(1u,wn/16)} ngn=1 wp={max(2.5u,wp/16)} ngp=1
@@ -83,8 +89,10 @@ XMN1 nb in gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 XMN2 na inb gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP1 nb na vout vout sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP2 na nb vout vout sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCNA na gnd cap_cmim w=3u l=3u
-XCNB nb gnd cap_cmim w=3u l=3u
+* 6 um MIM, about 55 fF, keeps the input edge from kicking na and nb below ground
+* through the input devices' gate-drain capacitance as they turn off
+XCNA na gnd cap_cmim w=6u l=6u
+XCNB nb gnd cap_cmim w=6u l=6u
 X1 na outb vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
 X2 outb out vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
 .ends
@@ -136,13 +144,16 @@ XCPOR porc gnd cap_cmim w=18u l=18u
 XIPOR porc por vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
 XIRN rst_nv rst_nvb vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
 XRSTB rst_nvb por rstb vout gnd ps_nor2
-XRST rstb rst vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
+* 4 um, since rst feeds both set gates' PMOS stacks
+XRST rstb rst vout gnd ps_inv wn=4u ngn=1 wp=10u ngp=1
 
 * PHASE LATCHES
+* scdb and pkb use 4 um inverters to hold their nodes against the kick from the
+* 7.5 um PMOS stacks of the set gates
 * Gray code s1 s0: SC 00, OC 01, EXT 11, TR 10; every exit flips one bit
 XSD sc_done scd vcore vout gnd ps_shift_up
-XISD scd scdb vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
-XIPK pk pkb vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
+XISD scd scdb vout gnd ps_inv wn=4u ngn=1 wp=10u ngp=1
+XIPK pk pkb vout gnd ps_inv wn=4u ngn=1 wp=10u ngp=1
 XIZC zc zcb vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
 
 * s0 set: SC and sc_done; reset: EXT, blanked, and zc
@@ -193,27 +204,41 @@ XDR0 sc g0 vout gnd ps_buf4 wn=8u ngn=1 wp=20u ngp=2
 * The g2 sense trips low (about a third of vout), so M1N waits at EXT entry until M2 is
 * nearly off and starts to turn off at ZVC as soon as M2 starts to conduct.
 XG2S1 g2 g2s1 vout gnd ps_inv wn=3u ngn=1 wp=1u ngp=1
-XM1ONB s1 g2s1 m1onb vout gnd ps_nand2
+* r0a low is the ZVC itself, so M1N starts to turn off without waiting for the latch.
+* r0a sits on the top device and g2s1 next to ground, because the stack's inner node
+* kicked the weakly held g2s1 about 0.26 V above vout when r0a was lower down.
+XM1ONB r0a s1 g2s1 m1onb vout gnd ps_nand3
 XM1ON m1onb m1on vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
 * g1 low in SC, EXT and TR; vrec is at ground in SC and TR
-XSCTR s0 sctr vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
+* 4 um holds sctr at ground when g1dnb falls through XG1DN's PMOS channel
+XSCTR s0 sctr vout gnd ps_inv wn=4u ngn=1 wp=10u ngp=1
 XG1DN m1on sctr g1dnb vout gnd ps_nor2
 XDR1D g1dnb g1dn vout gnd ps_buf3 wn=20u ngn=2 wp=50u ngp=5
 XDRDIS sctr gdis vout gnd ps_buf4 wn=8u ngn=1 wp=20u ngp=2
 * weak pull-up: M1N turns on over tens of ns while M2's gate decays, and off at full strength
 XDR1N m1onb g1n vout gnd ps_buf3 wn=40u ngn=4 wp=16u ngp=2
 
-* M2 off at once when EXT starts, on at once when it ends
-XDR2 ext g2 vout gnd ps_buf3 wn=40u ngn=4 wp=100u ngp=10
+* M2 off at once when EXT starts, and on straight from the blanked zc at ZVC, ahead of the latch
+XM2ON r0a ext m2on vout gnd ps_nand2
+XDR2 m2on g2 vout gnd ps_buf2 wn=40u ngn=4 wp=100u ngp=10
 
 * M3 and M4 break before make, each waits for the other's gate
 XG4S1 g4 g4s1 vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
 XG4S2 g4s1 g4s vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
 XG3S g3 g3sb vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
+XG3S2 g3sb g3s vout gnd ps_inv wn=1u ngn=1 wp=2.5u ngp=1
 XM3ON trb g4s m3on vout gnd ps_nor2
-XM4ON tr g3sb m4on vout gnd ps_nor2
+* M4 also turns off straight from the blanked zc at ZVC
+XM4ONB r0a trb g3s m4onb vout gnd ps_nand3
 XDR3 m3on g3 vout gnd ps_buf3 wn=80u ngn=8 wp=200u ngp=20
-XDR4 m4on g4 vout gnd ps_buf4 wn=64u ngn=8 wp=160u ngp=16
+* M4 off hard, on softly. After the ZCC lx sits at M3's diode, and a hard turn-on slewed it
+* to ground in under a nanosecond, which kicked M4A's internal nodes to 3.9 V of gate stress
+* at vout = 3.3 V. The 2 um pull-up spreads the fall over about 12 ns, and M4 carries no
+* current again until the next EXT.
+XDR4A m4onb m4n1 vout gnd ps_inv wn=2u ngn=1 wp=5u ngp=1
+* 16 um pull-up, so the 64 um pull-down below starts at once
+XDR4B m4n1 m4n2 vout gnd ps_inv wn=4u ngn=1 wp=16u ngp=2
+XDR4C m4n2 g4 vout gnd ps_inv wn=64u ngn=8 wp=2u ngp=1
 
 * DECOUPLING
 * The drivers take amperes for a few ns; the storage sits behind bond wires and its ESR.
