@@ -8,7 +8,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from wrdata import RecordError, report
 
-DEVICE_NODE = re.compile(r"v\(n\.(?P<device>.+)\.nsg13_hv_(?P<kind>[np])mos#(?P<node>gp|si|di|bp)\)$")
+# one device line of ngspice's expanded listing: name, drain, gate, source, bulk
+DEVICE_LINE = re.compile(
+    r"^\s*\d+\s*:\s*n\.(?P<device>\S+)\.nsg13_hv_(?P<kind>[np])mos\s+"
+    r"(?P<d>\S+)\s+(?P<g>\S+)\s+(?P<s>\S+)\s+(?P<b>\S+)\s"
+)
 
 
 def read_raw(path):
@@ -51,35 +55,57 @@ def read_raw(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def devices(vectors):
-    """Internal gate, source, drain and bulk voltages of every sg13_hv device."""
+def read_listing(path):
+    """Terminal nets (kind, d, g, s, b) of every sg13_hv device in an expanded listing."""
+    try:
+        text = Path(path).read_text(encoding="latin-1")
+    except OSError as error:
+        raise RecordError(f"{path}: {error}") from error
     found = {}
-    for name, values in vectors.items():
-        match = DEVICE_NODE.match(name)
+    for line in text.splitlines():
+        match = DEVICE_LINE.match(line)
         if match:
-            entry = found.setdefault(match["device"], {"kind": match["kind"]})
-            entry[match["node"]] = values
-    incomplete = [name for name, nodes in found.items() if not {"gp", "si", "di", "bp"} <= nodes.keys()]
-    if incomplete:
-        raise RecordError(f"devices without all four internal nodes: {', '.join(sorted(incomplete)[:5])}")
+            found[match["device"]] = match.groupdict()
     if not found:
-        raise RecordError("no sg13_hv device in the record")
+        raise RecordError(f"{path}: no sg13_hv device in the listing")
     return found
 
 
-def worst(vectors):
+def terminals(vectors, listing):
+    """Drain, gate, source and bulk voltages of every listed device, from the node voltages.
+
+    The OSDI devices' internal node vectors (#gp, #si, #di) are not their terminals in this
+    ngspice build, so the terminals are taken from the nets in the expanded listing.
+    """
+    zero = np.zeros_like(vectors["time"])
+    found = {}
+    for name, entry in listing.items():
+        nodes = {"kind": entry["kind"]}
+        for pin in "dgsb":
+            net = entry[pin]
+            if net == "0":
+                nodes[pin] = zero
+            elif f"v({net})" in vectors:
+                nodes[pin] = vectors[f"v({net})"]
+            else:
+                raise RecordError(f"{name}: net {net} of pin {pin} is not in the record")
+        found[name] = nodes
+    return found
+
+
+def worst(vectors, listing):
     """(value, device, time) of the worst |Vgs| or |Vgd|, and of the worst junction forward bias."""
     time = vectors.get("time")
     if time is None:
         raise RecordError("no time vector in the record")
     gate = (-np.inf, "", 0.0)
     junction = (-np.inf, "", 0.0)
-    for name, nodes in devices(vectors).items():
-        oxide = np.maximum(np.abs(nodes["gp"] - nodes["si"]), np.abs(nodes["gp"] - nodes["di"]))
+    for name, nodes in terminals(vectors, listing).items():
+        oxide = np.maximum(np.abs(nodes["g"] - nodes["s"]), np.abs(nodes["g"] - nodes["d"]))
         if nodes["kind"] == "p":
-            forward = np.maximum(nodes["si"], nodes["di"]) - nodes["bp"]
+            forward = np.maximum(nodes["s"], nodes["d"]) - nodes["b"]
         else:
-            forward = nodes["bp"] - np.minimum(nodes["si"], nodes["di"])
+            forward = nodes["b"] - np.minimum(nodes["s"], nodes["d"])
         index = int(np.argmax(oxide))
         if oxide[index] > gate[0]:
             gate = (float(oxide[index]), name, float(time[index]))
@@ -90,7 +116,7 @@ def worst(vectors):
 
 
 def judge(folder):
-    gate, junction = worst(read_raw(folder / "switching.raw"))
+    gate, junction = worst(read_raw(folder / "switching.raw"), read_listing(folder / "switching_devices.txt"))
     print(f"worst gate: {gate[1]} at {gate[2]:.7g} s; worst junction: {junction[1]} at {junction[2]:.7g} s")
     return {"gate_stress_max_v": gate[0], "junction_forward_max_v": junction[0]}
 

@@ -25,6 +25,7 @@ set num_threads=1
 save allv
 run
 write switching.raw
+listing e > switching_devices.txt
 meas tran vpz_max max v(pa)
 echo "piezo_max_v = $&vpz_max"
 
