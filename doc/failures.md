@@ -152,3 +152,16 @@ The drawn comparator took 22.8 to 24.7 ns from vx through 0 V to zc at half vout
 - Input pair at 40u/2u instead of 20u/4u (same area for the offset, higher gm/Id), stage-1 loads at 20u/1u, stage-2 pair at 20u/1u: 16.7 to 21.2 ns, worst at slow_high. The wiring still added 4 to 5 ns to the stage-2 slew.
 - Plus twice the stage-2 and stage-3 boost currents and a placement that keeps the pair, loads, clamp and stage 2 together (stage1 and load_gate spans from 123 um to 45 um): 13.4 to 21.3 ns, worst at fast, where the boost detector only reaches about 1.2 V. Taking the wiring off one group of nets at a time showed stage2 and mirror2 as the largest term (21.3 to 14.5 ns at fast).
 - Each gate's Metal2 ran beside the drain terminal, about 4 fF of Miller capacitance on every gain device. With the drains of the fast nets drawn on the far terminal: 11.4 to 17.5 ns, met. Halving the load resistors helped slow and cost fast (20.5 ns), so it was not kept. With the stage-2 pair at 20u/0.5u the comparator gives 12.1 to 17.1 ns (worst at fast), zcc_error 0.28 to 0.91 mV, offset sigma 1.87 mV, and the controller power stays at 1.00 uW.
+
+## Gate stress read from the wrong nodes (gate_stress.py)
+The switching bench's post script took each device's gate, source and drain from the OSDI internal node vectors (#gp, #si, #di). In this ngspice build those vectors are not the terminals: on one-transistor decks an NMOS with its drain held at 3.3 V read #di near 0 V, and in the whole circuit M4A's #gp ranged from 1.5 to 5.0 V with its gate tied to vout. Every earlier gate-stress figure (3.89 V at slow_high, 3.81 V at fast, and the power-stage trials below) was therefore a mix of gate, bulk and internal potentials. The script now takes the terminal nets of every sg13_hv device from ngspice's expanded listing (`listing e`, written by the deck) and their voltages from the raw file, and its tests check the pin order against a listing with known nets.
+
+## Gate stress above 3.3 V (second attempt)
+Power-stage changes made against the old measure, kept because they shorten the ZVC chain and cost nothing in efficiency: M2 turns on from the blanked zc ahead of the phase latch, M1N and M4 start to turn off from the same signal, M4's last pull-up is 2 um so lx falls over about 12 ns instead of 0.6 ns, and the shifter and power-sense level-shift nodes carry 6 um MIM against input kicks. A 50 kohm gate resistor on M4A let lx pull the gate to 6.6 V and was taken out. No static current was added.
+With the terminals read correctly (switching bench, schematic blocks, extracted comparator) the worst |Vgs| or |Vgd| is 3.60 V at typ, 3.20 V at slow, 3.18 V at slow_hot, 4.47 V at slow_high and 4.31 V at fast.
+- The worst device at typ, slow_high and fast is the detector's restore switch MRX. In EXT vrec falls by about 3 V in a few us and the 25 pF slope capacitor pulls x to -1.0 to -1.2 V, which also forward-biases MRX's drain junction by 1.0 to 1.2 V, while MRX's gate sits at vout. MN2, MP1 and MPR see the same node (3.7 to 4.0 V at slow_high).
+- At 3.3 V the stacked PMOS of the phase-latch NORs (4.0 V), M0 with pb below ground (3.66 V) and several comparator devices (about 3.5 V) also exceed the limit by a few hundred mV of kick on an internal node.
+- Not fixed. The next steps are a clamp that holds x near ground while vrec falls (it would also serve the open x restore), and edges slow enough on the latch stacks that their middle nodes stay between the rails. With vout at 3.3 V, any node kicked below ground under a gate at vout exceeds the limit, so every such kick has to go.
+
+## ZVC to the power switches above 40 ns (second attempt, met)
+With M2, M1N and M4 driven from the blanked zc ahead of the latch, the power stage's share from zc at half vout to the last gate edge is 3.1 to 9.0 ns. With the faster drawn comparator the switching bench gives 26.4 to 31.6 ns at the five corners, against 40 ns.
