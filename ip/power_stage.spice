@@ -232,9 +232,8 @@ XM3ON trb g4s m3on vout gnd ps_nor2
 XM4ONB r0a trb g3s m4onb vout gnd ps_nand3
 XDR3 m3on g3 vout gnd ps_buf3 wn=80u ngn=8 wp=200u ngp=20
 * M4 off hard, on softly. After the ZCC lx sits at M3's diode, and a hard turn-on slewed it
-* to ground in under a nanosecond, which kicked M4A's internal nodes to 3.9 V of gate stress
-* at vout = 3.3 V. The 2 um pull-up spreads the fall over about 12 ns, and M4 carries no
-* current again until the next EXT.
+* to ground in under a nanosecond. The 2 um pull-up spreads the fall over about 12 ns, and
+* M4 carries no current again until the next EXT.
 XDR4A m4onb m4n1 vout gnd ps_inv wn=2u ngn=1 wp=5u ngp=1
 * 16 um pull-up, so the 64 um pull-down below starts at once
 XDR4B m4n1 m4n2 vout gnd ps_inv wn=4u ngn=1 wp=16u ngp=2
