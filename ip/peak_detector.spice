@@ -11,12 +11,24 @@ XMPB ib ib vout vout sg13_hv_pmos w=2.5u l=8u ng=1 as=0.85p ad=0.85p ps=5.68u pd
 * to beat the current offset of MP1, MP2, MN1 and MN2, and the product of the two depends
 * on neither Cd nor the bias. Larger mirrors load y and lose more in nominal delay than
 * they gain in matching.
-* The extraction drives x to about -0.6 V; while arm is low a switch holds x at a replica
-* of its own bias point, so every OC starts settled.
 XCD vrec x cap_cmim w=129u l=129u
-XMPR xr ib vout vout sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPR xg ib vout vout sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNG xg xg xr gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNR xr xr gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRX x armn xr gnd sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* X CLAMP
+* The extraction pulls vrec down by 3 V in a few us, and Cd would take x to -1.2 V with it.
+* While arm is low, MXF follows xg down one gate-source drop and sources the 30 to 40 uA
+* that Cd draws, so x stays above ground. MXF is ten times MNG with the same source
+* voltage at the bias point, so after the fall it charges x at about 100 nA until x sits
+* a few tens of mV above its bias, within one clock.
+* MXN sits on the x side so that in OC xs floats up and MXN holds x with its gate 0.5 V
+* below its source. A switch on the vout side leaked some 50 pA into x at fast and
+* lengthened pk_delay by 19 us.
+XMXF vout xg xs gnd sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMXN xs armn x gnd sg13_hv_nmos w=10u l=0.6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* xg holds against the Cgs of MXF while x falls
+XCXG xg gnd cap_cmim w=26u l=26u
 XMP1 x ib vout vout sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN1 x x gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP2 y ib vout vout sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -33,6 +45,10 @@ XMP5 lowv ib vout vout sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XMA lowv vrec gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP6 above ib vout vout sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMN6 above lowv gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* MLR sets lowv high once vrec is down while arm is low. MP5 alone takes some 20 us
+* to recover it after an extraction, and with a one-clock SC a stale above let pk fire
+* as soon as arm rose.
+XMLR lowv arm vout vout sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * EARLY-EXTRACTION DIVIDER
 * reset while arm is low and floating through OC, 3.15 V of vrec gives vref at tap
@@ -106,6 +122,9 @@ XMCP d1 tap cs gnd sg13_hv_nmos w=5u l=5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.6
 XMCN o1 vref cs gnd sg13_hv_nmos w=5u l=5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMLD d1 d1 vout vout sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMLO o1 d1 vout vout sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* MOR holds o1 low while arm is low, so over is already low when OC starts; at 5 nA the
+* comparator alone needs tens of us to recover from the last trip
+XMOR o1 armn gnd gnd sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMC2 hot o1 vout vout sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC2N hot xr gnd gnd sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP8 over ib vout vout sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -158,6 +177,8 @@ XCLFIREN fire_n gnd cap_cmim w=4u l=4u
 * estimates, about 0.1 fF per um of Metal1
 CWX x gnd 5f
 CWXR xr gnd 2f
+CWXG xg gnd 3f
+CWXS xs gnd 3f
 CWY y gnd 2f
 CWW w gnd 2f
 CWTAP tap gnd 5f
