@@ -12,23 +12,24 @@ XMPB ib ib vout vout sg13_hv_pmos w=2.5u l=8u ng=1 as=0.85p ad=0.85p ps=5.68u pd
 * on neither Cd nor the bias. Larger mirrors load y and lose more in nominal delay than
 * they gain in matching.
 XCD vrec x cap_cmim w=129u l=129u
+* replica of x, with MNG stacked on it for the clamp gate
 XMPR xg ib vout vout sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNG xg xg xr gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNR xr xr gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * X CLAMP
-* The extraction pulls vrec down by 3 V in a few us, and Cd would take x to -1.2 V with it.
-* While arm is low, MXF follows xg down one gate-source drop and sources the 30 to 40 uA
-* that Cd draws, so x stays above ground. MXF is ten times MNG with the same source
-* voltage at the bias point, so after the fall it charges x at about 100 nA until x sits
-* a few tens of mV above its bias, within one clock.
-* MXN sits on the x side so that in OC xs floats up and MXN holds x with its gate 0.5 V
-* below its source. A switch on the vout side leaked some 50 pA into x at fast and
-* lengthened pk_delay by 19 us.
+* While arm is low MXF holds x one gate-source drop below xg and sources the 30 to 40 uA
+* that Cd draws as vrec falls by 3 V in EXT, so x stays above ground. MXF is ten times MNG
+* and sees the same source voltage at the bias point, so afterwards it charges x at about
+* 100 nA and leaves it a few tens of mV above its bias within one clock.
+* MXN switches on the x side. In OC xs floats up and MXN's gate sits 0.5 V below x. A
+* switch on the vout side leaked about 50 pA into x at fast and added 19 us to pk_delay.
 XMXF vout xg xs gnd sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XMXN xs armn x gnd sg13_hv_nmos w=10u l=0.6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* xg holds against the Cgs of MXF while x falls
+* 1 pF holds xg against the Cgs of MXF while x falls
 XCXG xg gnd cap_cmim w=26u l=26u
+
+* SLOPE COMPARATOR
 XMP1 x ib vout vout sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN1 x x gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP2 y ib vout vout sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
