@@ -48,8 +48,10 @@ XMP6 above ib vout vout sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMN6 above lowv gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * MLR sets lowv high once vrec is down while arm is low. MP5 alone takes some 20 us
 * to recover it after an extraction, and with a one-clock SC a stale above let pk fire
-* as soon as arm rose.
-XMLR lowv arm vout vout sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* as soon as arm rose. MLS limits the pull-up to 40 nA, so lowv is still low when vrec
+* undershoots at the ZVC and MA's gate does not see vout plus the undershoot.
+XMLS lr ib vout vout sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLR lowv arm lr vout sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * EARLY-EXTRACTION DIVIDER
 * reset while arm is low and floating through OC, 3.15 V of vrec gives vref at tap
@@ -195,6 +197,7 @@ CWIB ib gnd 5f
 CWPK pk gnd 3f
 CWFALL fall gnd 2f
 CWLOWV lowv gnd 2f
+CWLR lr gnd 1f
 CWABOVE above gnd 2f
 CWOVER over gnd 2f
 CWARMN armn gnd 2f
