@@ -14,7 +14,9 @@ IBIAS vout ibias 100n
 * counter clock: 31.25 kHz, 20 ns edges (10 to 90 %), 1 kohm; first rising edge one period in
 * The edges are a tanh of a sine, so they set no breakpoints, and the step can grow between
 * them. VMARK puts one breakpoint 15 ns after each rising edge, where the clock is past 90 %,
-* so the logic sees every edge that it acts on within 15 ns of its time.
+* so the logic sees every edge that it acts on within 15 ns of its time. The decks hold the
+* step to 4 us: with 10 us a slope-detector transition early in OC fell inside one step at
+* fast and in mismatch runs at slow, and Newton failed there.
 BCLK clk_src 0 V={vcore/2}*(1+tanh(sin(6.283185307179586*31.25k*(time-31.01u))/1.787m))
 RCLK clk_src clk 1k
 VMARK clk_mark 0 PWL(0 0 31.025u 1 63.025u 0) r=31.025u

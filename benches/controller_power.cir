@@ -10,7 +10,7 @@ XH pa pb harvester amp={rated_c64_amp} freq={rated_c64_freq} phase={rated_c64_ph
 .control
 set num_threads=1
 save v(vout) v(xip.pk) @n.xip.xps.xm3.nsg13_hv_pmos[ids] @r.xs.rs[i]
-tran 2n 29.4m 0 10u
+tran 2n 29.4m 0 4u
 
 * The storage takes what M3 delivers less what the controller draws, so the controller's
 * current is M3's current less the storage's charging current.

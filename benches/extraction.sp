@@ -13,7 +13,7 @@ set num_threads=1
 save v(pa) v(pb) v(xip.vrec) v(vx) v(lx) v(vout) i(l.xl.lx) v(xip.pk) v(xip.xps.s0) v(xip.xps.s1)
 + v(xip.xps.g3) @n.xip.xps.xm1.nsg13_hv_pmos[ids] @n.xip.xps.xm1n.nsg13_hv_nmos[ids]
 + @n.xip.xps.xm2.nsg13_hv_nmos[ids] @n.xip.xps.xm3.nsg13_hv_pmos[ids] @n.xip.xps.xm4a.nsg13_hv_nmos[ids]
-tran 2n 29.4m 0 10u
+tran 2n 29.4m 0 4u
 
 let vdd_now = v(vout)[0]
 let cp = 24e-9

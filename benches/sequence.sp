@@ -35,7 +35,7 @@ VSTOP stop_level 0 PWL(0 0 {stop_time} 0 {stop_time+1u} 1)
 set num_threads=1
 save v(xip.xps.s0) v(xip.xps.s1) v(xip.in_sc) v(vout) v(code_level) v(xip.vrec) i(l.xl.lx) v(stop_level)
 stop when v(stop_level) > 0.5
-tran 2n 30m 0 10u
+tran 2n 30m 0 4u
 wrdata sequence_record.txt v(xip.xps.s0) v(xip.xps.s1) v(xip.in_sc) v(vout) v(code_level) v(xip.vrec)
 
 let vrec_max = -1

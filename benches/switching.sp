@@ -19,7 +19,7 @@ BPZ pb pa I = time > t0 ? ipz*cos(2*3.14159265*fdrive*(time-t0)) : 0
 .include benches/common_top.inc
 
 .csparam t0={t0}
-.tran 2n {tstop} 0 10u
+.tran 2n {tstop} 0 4u
 .control
 set num_threads=1
 save allv

@@ -27,7 +27,7 @@ REXP expected_level 0 1meg
 set num_threads=1
 save v(xip.vrec) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(expected_level) v(xip.strobe) v(xip.xsns.hold_a) v(xip.xsns.hold_b) v(vcore)
-tran 2n 10.4m 0 10u
+tran 2n 10.4m 0 4u
 
 let vc = v(vcore)[0]
 let n = length(time) - 1

@@ -165,3 +165,22 @@ With the terminals read correctly (switching bench, schematic blocks, extracted 
 
 ## ZVC to the power switches above 40 ns (second attempt, met)
 With M2, M1N and M4 driven from the blanked zc ahead of the latch, the power stage's share from zc at half vout to the last gate edge is 3.1 to 9.0 ns. With the faster drawn comparator the switching bench gives 26.4 to 31.6 ns at the five corners, against 40 ns.
+
+## Whole circuit stopping at crossed corners (benches, listed)
+`make crossings` runs the shortest bench of every block and of the whole circuit at three crossed corners outside the sign-off: ff at 1.6 V and 70 C with bcs passives, ss at 1.6 V and 0 C with bcs passives, and ff at 3.3 V and 70 C with wcs passives. Every block row met there (comparator delay 11.7 to 14.3 ns and ZCC error 0.10 to 0.81 mV on the extracted layout, early-extraction level 3.163 to 3.175 V, pk delay up to 0.190 ms, hold droop within 0.26 mV, bias copies within 3.9 %). The detector draws 469 nW at ff, 3.3 V and 70 C, which its row, set at typ, does not judge. The whole circuit did not run through everywhere:
+- the sequence bench (code 64, from reset) at ff, 1.6 V, 70 C stopped at 2.167 ms, 87 us into the first OC, with timestep too small while the detector's slope node y fell from 0.85 to 0.47 V inside one 7 us step;
+- the switching bench at ss, 1.6 V, 0 C with bcs passives stopped at 0.131 ms with timestep too small, naming the same clamp diode (not examined further).
+The sequence bench ran through at the other two crossings (phases in order, SC error 0.35 and 0.03 clock), and the switching bench gave a ZVC chain of 26.5 and 30.4 ns and gate stress of 3.22 and 4.36 V there. The first looks like the stops of the low-voltage yield samples, a detector transition arriving inside a long step. They are listed in signoff/pending and not fixed.
+
+## Slope node below ground in EXT, restored too slowly (peak_detector)
+In EXT the 25 pF slope capacitor pulled x to -1.0 to -1.2 V, which forward-biased the restore switch's drain junction by up to 1.17 V and put 4.47 V across its oxide at slow_high. The switch then restored x at about 20 nA, so after a one-clock SC the next OC started with x far below its bias (the extra half-cycle at code 0 above).
+- A follower now holds x while arm is low. MNG, stacked on the replica MNR, sets a node one gate-source drop above xr without extra current, and MXF (ten times MNG) follows it from vout through the arm switch MXN. It supplies the 30 to 40 uA that the slope capacitor draws while vrec falls and stops a few tens of mV above the bias point, the side that cannot look like a falling slope. The restore switch is gone.
+- A PMOS switch on the vout side leaked about 50 pA into x at fast and stretched pk_delay there from 0.172 to 0.191 ms, so the switch sits on the x side.
+- With x restored, a switching run at slow_high went into a false EXT as arm rose after a 1 us SC, because above and over were still stale from the extraction. Both are now reset while arm is low: o1 held low, and lowv pulled high through a 40 nA limit (without the limit, vrec's undershoot at ZVC put 3.50 V on XMA).
+- Figures (schematic detector, extracted comparator): x stays at or above 0.002 V in the switching bench at every corner, restores to within 3 to 19 mV of its bias 10 us after a 3 V fall, early-extraction level 3.128 to 3.209 V (mismatch 3.111 to 3.149 V at slow_hot), pk_delay up to 0.190 ms, detector power 349 nW at typ, and 46 to 181 nA more from vout only while arm is low. At code 0 the smallest extracted peak is now 1.20 V instead of 0.455 V.
+
+## Gate stress above 3.3 V (third attempt)
+With the slope clamp, the switching bench gives 3.235 V at typ (M1), 3.202 V at slow and 3.180 V at slow_hot (M1's pull-down), 4.016 V at slow_high and 3.595 V at fast (schematic blocks, extracted comparator, 10 us step limit). At slow_high the worst is the stacked PMOS of the s0 set gate at the first rising edge after reset (31 us), at fast it is M0 with pb below ground while g0 sits at vout. M3's drain junction is forward-biased by 1.18 V at slow and slow_hot between M4 off and M3 on, as planned, and the nvc's NMOS by about 0.5 V. This is the third recorded attempt; the row stays unmet at 4.02 V.
+
+## Whole-circuit runs stopping early in OC with the 10 us step (benches)
+The sign-off run of this revision before the detector clamp, with the new clock and a 10 us step limit, stopped the sequence bench at fast (code 64 at 8.94 ms, and the default code 32 at 1.16 ms, 100 to 250 us into an OC) and 11 of the 30 mismatch runs at slow, most of them in the first OC or at the first peak. Every other run of that sign-off went through. With the step held to 4 us, the two fast runs and mismatch samples 2, 11, 14, 16 and 21 ran through, while samples 4 and 5 still stopped early in the first OC. The decks now hold the step to 4 us. This limits the exposure, it does not remove the cause: a slow detector transition that the step control does not see, after which Newton fails at every step size.
