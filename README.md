@@ -19,7 +19,7 @@ Every analog block is a hand-written SPICE subcircuit in `ip/` on sg13_hv device
 
 ## Power stage
 
-In EXT the piezo is emptied through the nvc, M1 (16 mm PMOS) and M1N (8 mm NMOS) into the inductor. M1N carries the last volt, which M1 cannot pass once vrec falls near its threshold. At ZVC, M2 turns on before M1N turns off, so vx never falls onto M2's junction, and the vrec discharge switch then holds vrec at ground through TR and SC. M1's gate is held low in SC, EXT and TR and follows vrec through 1 Mohm in OC. M4 is two stacked 10 mm NMOS with the upper gate on vout, so neither half sees more than vout when lx flies up to M3's well diode.
+In EXT the piezo is emptied through the nvc, M1 (16 mm PMOS) and M1N (8 mm NMOS) into the inductor. M1N carries the last volt, which M1 cannot pass once vrec falls near its threshold. At ZVC the blanked comparator output turns M2 on and starts to turn M1N and M4 off ahead of the phase latch, which then confirms the phase. M2 conducts before M1N is off, so vx never falls onto M2's junction, and the vrec discharge switch then holds vrec at ground through TR and SC. M1's gate is held low in SC, EXT and TR and follows vrec through 1 Mohm in OC. M4 is two stacked 10 mm NMOS with the upper gate on vout. It turns off hard and back on softly after the ZCC, so lx falls from M3's diode to ground over about 12 ns.
 
 ## Results
 
