@@ -138,17 +138,17 @@ The first circuit was simulated at every corner and the revised plan was read ag
    * - C
      - The PULSE clock's corners are breakpoints, so the extraction run spends most of its 45,000 time points on clock edges in OC.
      - medium
-     - Not fixed. A smooth clock with one breakpoint per edge keeps the SC timing but needs steps of 4 us or more to pay off, and those steps stopped in the peak detector (doc/failures.md).
+     - Partly: a tanh clock with one breakpoint after each rising edge keeps the SC timing within 15 ns and halves the time points. The decks hold the step to 4 us, because longer steps let a detector transition stop the run (doc/failures.md).
      - Not covered. The CPU of each bench is listed in the README, and the budget is open in signoff/pending.
    * - D
      - The comparator had no boost near zero current.
      - medium
      - A detector on vx adds 8 uA to stage 1 and 20 uA to stage 2 below about 1 V, and triples the stage-3 sink so the trip point stays.
-     - comparator_timing bench, rows zvc_delay and zcc_error (zvc_delay unmet on the extracted layout).
+     - comparator_timing bench, rows zvc_delay and zcc_error, on the extracted layout.
    * - 14
      - M1N's gate at vout = 3.3 V sees 3.5 V while vx runs below ground during the ZVC delay.
      - high
-     - Partly: make-before-break at ZVC keeps vx near -iL R(M2). The gate level below vout is not built.
+     - Partly: make-before-break at ZVC keeps vx near -iL R(M2), and M2, M1N and M4 switch from the blanked zc ahead of the latch. The gate level below vout is not built.
      - switching bench, row gate_stress (unmet at slow_high and fast).
    * - 15
      - Both ends of the inductor land on junctions at the EXT-to-TR hand-over.

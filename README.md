@@ -23,19 +23,19 @@ In EXT the piezo is emptied through the nvc, M1 (16 mm PMOS) and M1N (8 mm NMOS)
 
 ## Results
 
-All figures below come from `signoff` runs of this revision on a clean clone (8 cores), with the drawn comparator simulated from its extracted netlist and every other block from its schematic. They were read from the `.ci/run` of revision 35fed9c on a clean clone (SIGNOFF OPEN for ssece with every failure on signoff/pending, SIGNOFF PASS for zc_comparator; 67 minutes and 510 CPU-minutes on 8 cores), whose values.csv gives every figure of the tables below. A dash marks a corner where the row is not set.
+All figures below come from the `.ci/run` of revision 6a465c3 on a clean clone with ../shared beside it (8 cores): SIGNOFF OPEN for ssece with every failure on signoff/pending, SIGNOFF PASS for zc_comparator, 43 minutes and 329 CPU-minutes. The drawn comparator is simulated from its extracted netlist and every other block from its schematic. The run's values.csv and run logs give every figure of the tables below. A dash marks a corner where the row is not set.
 
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
-| efficiency_typ (%) | >= 75 at typ | 79.1 | | | | |
-| efficiency (%) | >= 70 | 79.1 | 73.0 | 72.3 | 80.4 | 83.9 |
-| zcc_residual (%) | <= 15 | 3.1 | 1.9 | 1.8 | 5.1 | 2.9 |
-| offset_sigma (mV), extracted | <= 4, 30 samples at slow | | 2.16 | | | |
+| efficiency_typ (%) | >= 75 at typ | 79.2 | | | | |
+| efficiency (%) | >= 70 | 79.2 | 73.2 | 72.5 | 80.5 | 84.2 |
+| zcc_residual (%) | <= 15 | 2.3 | 1.7 | 1.4 | 3.7 | 2.2 |
+| offset_sigma (mV), extracted | <= 4, 30 samples at slow | | 1.87 | | | |
 | sequence_typ, sequence (code 0, 64) | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| sc_duration (clocks) | <= 1 | 0.38 | 0.32 | 0.12 | 0.40 | 0.91 |
-| low_voltage_yield | 1 in 30 of 30 samples at slow | | fails: samples 3, 4, 15, 18, 25, 26 and 28 stop | | | |
+| sc_duration (clocks), code 32 | <= 1 | 0.38 | 0.32 | 0.12 | 0.40 | 0.90 |
+| low_voltage_yield | 1 in 30 of 30 samples at slow | | fails: samples 5, 7, 11, 14 and 19 stop between 5.1 and 6.1 ms, near the first peak | | | |
 | tracking (case 1, 2) | 1 | 1, 1 (160 and 208) | | | | |
-| controller_power (uW) | <= 2 at typ | 1.00 (0.82 analog, 0.18 logic) | | | | |
+| controller_power (uW) | <= 2 at typ | 1.04 (0.86 analog, 0.18 logic) | | | | |
 | calibration_52, calibration_56, sece_gain_52, model_agreement | model rows | not built | | | | |
 | logic_bench, flow_violations, slack_slow, slack_fast | logic rows | not built | | | | |
 
@@ -43,56 +43,59 @@ Rows of the project's own configuration:
 
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
-| gate_stress (V), every sg13_hv device | <= 3.3 | 3.18 | 3.11 | 3.13 | 3.89 | 3.81 |
-| zvc_chain (ns), ZVC to M2 on and M1N, M4 off | <= 40 | 43.7 | 48.0 | 50.4 | 49.0 | 55.6 |
+| gate_stress (V), every sg13_hv device | <= 3.3 | 3.23 | 3.20 | 3.18 | 4.02 | 3.59 |
+| zvc_chain (ns), ZVC to M2 on and M1N, M4 off | <= 40 | 28.9 | 26.5 | 29.1 | 31.6 | 30.6 |
 | startup (forced EXT, forced TR, code 64) | 1 | 1, 1 | 1, 1 | - | - | - |
-| startup_current (mA) | <= 10 | 0.0004, 0.061 | 0.0004, 0.090 | - | - | - |
-| zvc_delay (ns), comparator alone, extracted | <= 20 | 22.8 | 23.4 | 23.3 | 24.7 | 22.9 |
-| zcc_error (mV), extracted | -2 to 2 | 0.77 | 0.35 | 0.29 | 1.28 | 0.60 |
-| early_extraction_level (V) | 3.05 to 3.25 | 3.170 | 3.128 | 3.129 | 3.167 | 3.210 |
-| early_extraction_level_mismatch (V), 30 samples | 3.05 to 3.25 | - | - | 3.095 to 3.154 | - | - |
+| startup_current (mA) | <= 10 | 0.0004, 0.50 | 0.0005, 0.43 | - | - | - |
+| zvc_delay (ns), comparator alone, extracted | <= 20 | 12.1 | 14.7 | 14.5 | 14.5 | 17.1 |
+| zcc_error (mV), extracted | -2 to 2 | 0.56 | 0.35 | 0.28 | 0.91 | 0.48 |
+| early_extraction_level (V) | 3.05 to 3.25 | 3.170 | 3.128 | 3.129 | 3.167 | 3.209 |
+| early_extraction_level_mismatch (V), 30 samples | 3.05 to 3.25 | - | - | 3.111 to 3.149 | - | - |
 | pk_delay (ms), 2.9 V and 1.0 V peaks | <= 0.2 | 0.163 | 0.155 | 0.190 | 0.163 | 0.172 |
 | pk_hold, pk_reset | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | peak_detector_power (nW) | <= 400 at typ | 349 | - | - | - | - |
-| reference_startup (ms) | <= 1 | 0.49 | 0.64 | 0.52 | 0.63 | 0.34 |
+| reference_startup (ms) | <= 1 | 0.25 | 0.33 | 0.30 | 0.31 | 0.19 |
 | hold_droop (mV) at fast | -1 to 1 | - | - | - | - | -0.23 |
 | bias_copies (%) | -10 to 10 | 2.5 | 0.5 | 0.8 | 3.8 | 3.9 |
 
-The zc_comparator configuration (kind analog) passes DRC with zero errors, LVS, extraction and its offset_sigma row (2.16 mV on the extracted layout), and catches both planted faults (`signoff run signoff/zc_comparator.toml`: SIGNOFF PASS, 521 s wall, 1,399 CPU-seconds).
+The gate stress is the worst |Vgs| or |Vgd| over every sg13_hv device, read at the device terminals. The worst devices are M1 (typ), M1's pull-down (slow, slow_hot), the stacked PMOS of the s0 set gate at the first clock edge after reset (slow_high) and M0 with pb below ground (fast). M3's drain junction is forward-biased by 1.18 V at slow and slow_hot between M4 off and M3 on, and the nvc's NMOS by about 0.5 V elsewhere.
+
+The zc_comparator configuration (kind analog) passes DRC with zero errors, LVS, extraction and its offset_sigma row (1.87 mV on the extracted layout), and catches both planted faults (SIGNOFF PASS in the same `.ci/run`, 14 CPU-minutes).
 
 Where the energy goes, as shares of the piezo energy at the peak (extraction bench, the lower of the two half-cycles, `loss_*_pct`):
 
 | loss (%) | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|
-| charge left on Cp | 3.1 | 3.9 | 3.0 | 4.2 | 2.3 |
-| nvc | 7.5 | 8.0 | 8.6 | 7.8 | 7.2 |
+| charge left on Cp | 3.2 | 3.9 | 3.0 | 4.3 | 2.3 |
+| nvc | 7.3 | 7.9 | 8.5 | 7.6 | 6.9 |
 | M1, M1N | 0.5, 0.2 | 1.2, 0.5 | 1.3, 0.4 | 0.3, 0.2 | 0.2, 0.2 |
 | M4 | 0.7 | 0.8 | 1.1 | 1.1 | 1.8 |
-| inductor in EXT, in TR | 5.3, 2.6 | 5.0, 3.7 | 5.1, 3.7 | 5.1, 2.0 | 5.6, 2.1 |
-| M2, M3 | 0.8, 0.9 | 1.8, 1.9 | 2.2, 2.1 | 0.5, 1.1 | 0.5, 1.6 |
-| balance | -0.5 | 0.1 | 0.0 | -2.6 | -5.4 |
+| inductor in EXT, in TR | 5.2, 2.6 | 5.0, 3.7 | 5.1, 3.7 | 5.1, 2.0 | 5.5, 2.1 |
+| M2, M3 | 0.8, 0.9 | 1.8, 1.9 | 2.3, 2.2 | 0.5, 1.1 | 0.5, 1.5 |
+| balance | -0.5 | 0.1 | 0.0 | -2.5 | -5.3 |
 
 The balance closes the table. It holds M3's leakage over the half-cycle, and it goes negative where M3's well diode carries part of the transfer during the dead times, which the efficiency (energy through M3's channel) does not count. The residual on Cp is measured at the end of TR, after the nvc has drained it into the held vrec.
 
-Tracking case 1 ends at code 160 and case 2 at 208 (holds 0.359 V newer against 0.306 V older, and 0.309 V against 0.466 V); case 1 was first read as wrong by an exact comparison in the deck, fixed before the CI run (doc/failures.md). Other figures of the same runs: the residual on Cp is 0.41 V (fast) to 0.56 V (slow_high), the inductor peaks near 26.5 mA, the highest vrec is 2.79 V, and the early-extraction reference draws most of the peak detector's 349 nW. The logic synthesizes to 422 kit cells and draws about 181 nW at typ (`rtl/logic_power.sh`, from the first circuit's notes, not rerun).
+Tracking case 1 ends at code 160 and case 2 at 208 (holds 0.372 V newer against 0.333 V older, and 0.309 V against 0.466 V). Other figures of the same runs: the residual on Cp is 0.41 V (fast) to 0.56 V (slow_high), the inductor peaks near 26.5 mA, the highest vrec is 2.79 V, and the early-extraction reference draws most of the peak detector's 349 nW. The logic synthesizes to 422 kit cells and draws about 181 nW at typ (`rtl/logic_power.sh`, from the first circuit's notes, not rerun).
+
+Outside the sign-off, `make crossings` ran the shortest bench of every block and of the whole circuit at three crossed corners (ff at 1.6 V and 70 C with bcs passives, ss at 1.6 V and 0 C with bcs passives, ff at 3.3 V and 70 C with wcs passives) on the revision before the slope clamp and the 4 us step. Every block row met there. The sequence bench stopped at ff, 1.6 V, 70 C and the switching bench at ss with bcs passives, both with timestep too small (doc/failures.md, signoff/pending).
 
 ## CPU
 
-CPU seconds of one run of each bench, read from `/usr/bin/time` on `signoff sim` at the corner named, on this revision's decks with other simulations sharing the 8 cores (so within about 20 %). The whole `.ci/run` took 510 CPU-minutes against the 200 it should stay within (signoff/pending, ci-cpu_budget), so on a 2-core machine it would not finish inside CI's 120 minutes.
+CPU seconds of the runs of each bench in the `.ci/run` of revision 6a465c3, read as the wall time of each run folder. Every ngspice run is single-threaded and the run used 7.7 of the 8 cores on average, so these are close to CPU time. The whole `.ci/run` took 329 CPU-minutes against the 200 it should stay within (signoff/pending, ci-cpu_budget), so on a 2-core machine it would not finish inside CI's 120 minutes.
 
 | bench | runs in the sign-off | CPU per run (s) | sign-off total (CPU-min) |
 |---|---|---|---|
-| extraction (29.4 ms) | 5 | about 830 (typ) | 70 |
-| sequence (15 to 17 ms, nominal and start-up cases) | 19 | 460 to 630 | 170 |
-| sequence, low_voltage_yield (30 samples at slow) | 30 | about 550 | 275 |
-| switching | 5 | 135 to 165 | 13 |
-| tracking | 2 | about 600 | 20 |
-| controller_power (29.4 ms) | 1 | about 850 | 14 |
-| comparator_offset (30 samples at slow, extracted) | 30 | about 20 | 10 |
-| comparator_timing, peak_detector (with 30 samples), peak_detector_startup, power_sense, bias_mirror | 51 | 2 to 20 | 14 |
-| signoff/zc_comparator.toml (DRC, LVS, extraction, offset_sigma, two faults) | | | 23 |
+| extraction (29.4 ms) | 5 | 565 to 597 | 48 |
+| sequence (15 to 17 ms, nominal, start-up and 30 mismatch runs) | 49 | 82 (stopped) to 358 | 238 |
+| switching | 5 | 117 to 135 | 10 |
+| tracking | 2 | about 195 | 6 |
+| controller_power (29.4 ms) | 1 | about 445 | 7 |
+| comparator_offset (30 samples at slow, extracted) | 30 | 16 to 34 | 11 |
+| comparator_timing, peak_detector (with 30 samples), peak_detector_startup, power_sense, bias_mirror | 51 | 1 to 21 | 9 |
+| signoff/zc_comparator.toml (DRC, LVS, extraction, offset_sigma, two faults) | | | 14 |
 
-The `.ci/run` of revision 35fed9c took 67 minutes (4,037 s) and 510 CPU-minutes on 8 cores, with both configurations running at once.
+The bench clock has tanh edges and one breakpoint after each rising edge, which took the sign-off from 510 to about 235 CPU-minutes with a 10 us step limit. The decks now hold the step to 4 us, which brought it back to 329 (that run also has the slope clamp, doc/failures.md). Switching events now set the CPU: each phase-latch flip with its decode and drivers takes 600 to 1,200 time points.
 
 Every row that is not met is on `signoff/pending` with its reason, and `doc/failures.md` keeps the design failures and each attempt at a missed limit.
 
