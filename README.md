@@ -23,7 +23,7 @@ In EXT the piezo is emptied through the nvc, M1 (16 mm PMOS) and M1N (8 mm NMOS)
 
 ## Results
 
-All figures below come from the `.ci/run` of revision 6a465c3 on a clean clone with ../shared beside it (8 cores): SIGNOFF OPEN for ssece with every failure on signoff/pending, SIGNOFF PASS for zc_comparator, 43 minutes and 329 CPU-minutes. The drawn comparator is simulated from its extracted netlist and every other block from its schematic. The run's values.csv and run logs give every figure of the tables below. A dash marks a corner where the row is not set.
+All figures below come from the `.ci/run` of revision 6a465c3 on a clean clone with ../shared beside it (8 cores): SIGNOFF OPEN for ssece with every failure on signoff/pending, SIGNOFF PASS for zc_comparator, 43 minutes and 329 CPU-minutes. The `.ci/run` of e99ead3, which changes only documents and the reasons on signoff/pending, gave the same values.csv (43 minutes, 314 CPU-minutes). The drawn comparator is simulated from its extracted netlist and every other block from its schematic. The run's values.csv and run logs give every figure of the tables below. A dash marks a corner where the row is not set.
 
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
@@ -109,7 +109,7 @@ make test      # measurement-code tests and the logic's Icarus tests
 make layout    # the drawn comparator, build/gds/zc_comparator.gds
 ```
 
-`make sim BENCH=sequence CORNER=slow` runs one bench at one corner, and `make signoff` runs every check of both configurations. `make conditions` regenerates `benches/harvester_conditions.inc` (settled harvester states and drive levels) from the model in `model/` in about two minutes. `make layout-png` redraws the layout picture.
+`make sim BENCH=sequence CORNER=slow` runs one bench at one corner, and `make signoff` runs every check of both configurations. `make crossings` runs the shortest bench of every block and of the whole circuit at three crossed corners (mk/crossings.toml), outside the sign-off. `make conditions` regenerates `benches/harvester_conditions.inc` (settled harvester states and drive levels) from the model in `model/` in about two minutes. `make layout-png` redraws the layout picture.
 
 ## Layout of the tree
 
@@ -121,5 +121,6 @@ make layout    # the drawn comparator, build/gds/zc_comparator.gds
 | benches/ | ngspice decks, bench models, the generated harvester conditions, the measurement scripts |
 | model/ | the linear harvester under ideal SSECE switching |
 | signoff/ | the configurations, the locked limits and the pending list |
+| mk/ | make fragments and the crossed-corner configuration, which CI does not run |
 | tests/ | measurement-code tests, the logic's Icarus benches and the planted faults |
 | doc/ | design review table, design failures, layout picture |

@@ -142,9 +142,9 @@ With the detector's transition loads in place, the tanh clock of the entry above
 - Not met: the whole sign-off is estimated near 250 CPU-minutes with the new clock, against 200. The next steps are a detector whose slow nodes survive reltol 1e-3, and fewer gate stages between the phase latches and the drivers.
 
 ## Low-voltage yield: mismatch runs stopping at the first peak (third attempt)
-Samples 3 and 4 of the sequence bench at slow, rebuilt by hand from their seeds with the PULSE clock of the previous revision, stop at exactly the recorded instants (5.885 ms and 6.439 ms, schematic blocks, extracted comparator). With ngspice's debug output both print "non-convergence, node xh.m3 is nan" twenty times before the step falls to 1e-17 s, so the solution turns into NaN on one Newton step and the run cannot recover at any step size. The clamp diode named in the message is a bystander: at the last accepted point vref is 1.154 V and vout 1.600 V, and without the diode sample 3 stops at the same instant naming node xl.nmid.
+Samples 3 and 4 of the sequence bench at slow, rebuilt by hand from their seeds with the PULSE clock of the previous revision, stop at exactly the recorded instants (5.885 ms and 6.439 ms, schematic blocks, extracted comparator). With ngspice's debug output both print "non-convergence, node xh.m3 is nan" before the step falls to 1e-17 s. A later run of the same kind (sequence bench at ff, 1.6 V, 70 C) prints these messages ahead of the gmin stepping of the operating point, so they belong to the first Newton attempt at the operating point and do not show what fails at the stop. What fails there is not established. The clamp diode named in the message is a bystander: at the last accepted point vref is 1.154 V and vout 1.600 V, and without the diode sample 3 stops at the same instant naming node xl.nmid.
 - The trigger is the detector's trip (fall at 0.54 V and rising) arriving inside a step of 0.4 to 0.6 us, so the next step has to cover quiet, fire, pk and the power stage's EXT entry at once.
-- On a short reproduction (sample 3's state loaded a few points before the stop, the harvester replaced by its current), no detector-side change ran through from all four start points: 200 fF or 1 pF on vref, 100 to 200 fF on the reference, slope-stage, quiet, fire or pk nodes, a weaker pk inverter, the restore switch disabled, arm held high. Cutting pk from the power stage ran through. With the detector removed and pk driven by a 100 ns ramp, 9 of 12 reproductions still stopped at EXT entry or at the ZVC, so the NaN comes from the power stage's switching on a long Newton step, most likely the PSP model evaluated far outside its range. The reproduction is not faithful at long steps (the nominal state also stops in it), so this is not proven.
+- On a short reproduction (sample 3's state loaded a few points before the stop, the harvester replaced by its current), no detector-side change ran through from all four start points: 200 fF or 1 pF on vref, 100 to 200 fF on the reference, slope-stage, quiet, fire or pk nodes, a weaker pk inverter, the restore switch disabled, arm held high. Cutting pk from the power stage ran through. With the detector removed and pk driven by a 100 ns ramp, 9 of 12 reproductions still stopped at EXT entry or at the ZVC, which points at the power stage's switching on a long step. The reproduction is not faithful at long steps (the nominal state also stops in it), so this is not proven.
 - Not fixed. The row stays unmet at 23 of 30 samples. The next step is in the power stage's EXT entry: keep the step short when pk rises, inside the circuit.
 
 ## Comparator delay above 20 ns on the extracted layout (zc_comparator)
