@@ -78,7 +78,7 @@ The balance closes the table. It holds M3's leakage over the half-cycle, and it 
 
 Tracking case 1 ends at code 160 and case 2 at 208 (holds 0.372 V newer against 0.333 V older, and 0.309 V against 0.466 V). Other figures of the same runs: the residual on Cp is 0.41 V (fast) to 0.56 V (slow_high), the inductor peaks near 26.5 mA, the highest vrec is 2.79 V, and the early-extraction reference draws most of the peak detector's 349 nW. The logic synthesizes to 422 kit cells and draws about 181 nW at typ (`rtl/logic_power.sh`, from the first circuit's notes, not rerun).
 
-Outside the sign-off, `make crossings` ran the shortest bench of every block and of the whole circuit at three crossed corners (ff at 1.6 V and 70 C with bcs passives, ss at 1.6 V and 0 C with bcs passives, ff at 3.3 V and 70 C with wcs passives) on the revision before the slope clamp and the 4 us step. Every block row met there. The sequence bench stopped at ff, 1.6 V, 70 C and the switching bench at ss with bcs passives, both with timestep too small (doc/failures.md, signoff/pending).
+Outside the sign-off, `make crossings` ran the shortest bench of every block and of the whole circuit at three crossed corners (ff at 1.6 V and 70 C with bcs passives, ss at 1.6 V and 0 C with bcs passives, ff at 3.3 V and 70 C with wcs passives) on revision e99ead3. Every block row met there, and the switching bench ran through at all three (ZVC chain 25.3 to 30.4 ns, gate stress 3.23 to 3.59 V). The sequence bench ran through at the two ff crossings and stopped with timestep too small at 16.18 ms at ss with bcs passives (doc/failures.md, signoff/pending).
 
 ## CPU
 

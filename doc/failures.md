@@ -184,3 +184,4 @@ With the slope clamp, the switching bench gives 3.235 V at typ (M1), 3.202 V at 
 
 ## Whole-circuit runs stopping early in OC with the 10 us step (benches)
 The sign-off run of this revision before the detector clamp, with the new clock and a 10 us step limit, stopped the sequence bench at fast (code 64 at 8.94 ms, and the default code 32 at 1.16 ms, 100 to 250 us into an OC) and 11 of the 30 mismatch runs at slow, most of them in the first OC or at the first peak. Every other run of that sign-off went through. With the step held to 4 us, the two fast runs and mismatch samples 2, 11, 14, 16 and 21 ran through, while samples 4 and 5 still stopped early in the first OC. The decks now hold the step to 4 us. In the sign-off run (revision 6a465c3) with the 4 us step and the slope clamp every nominal run went through and 5 of the 30 mismatch runs stopped (samples 5, 7, 11, 14 and 19, between 5.1 and 6.1 ms). This limits the exposure, it does not remove the cause: a slow detector transition that the step control does not see, after which Newton fails at every step size.
+- On revision e99ead3 (slope clamp, 4 us step) `make crossings` gives: every block row met again at the three crossed corners; the sequence bench runs through at ff, 1.6 V, 70 C (SC error 0.34 clock) and at ff, 3.3 V, 70 C (0.03 clock) but stops at 16.18 ms, near the second peak, at ss, 1.6 V, 0 C with bcs passives (timestep too small); the switching bench runs through at all three (ZVC chain 25.3 to 30.4 ns, gate stress 3.23, 3.25 and 3.59 V).
