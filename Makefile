@@ -27,11 +27,14 @@ signoff: rtl layout
 
 # shortest bench of every block and the whole circuit at the crossed corners, outside the sign-off
 CROSSED := x_fast_low,x_ss_bcs,x_ff_wcs
+# Both parts run even when the first stops; the target still fails if either did.
 crossings: rtl layout
-	-signoff sim mk/crossings.toml sequence --corner $(CROSSED) --samples 0 --at code=64 --at start=0 \
-	  --out build/crossings/sequence -j $(shell nproc)
-	-signoff sim mk/crossings.toml switching comparator_timing peak_detector power_sense bias_mirror \
-	  --corner $(CROSSED) --samples 0 --out build/crossings/blocks -j $(shell nproc)
+	status=0; \
+	signoff sim mk/crossings.toml sequence --corner $(CROSSED) --samples 0 --at code=64 --at start=0 \
+	  --out build/crossings/sequence -j $(shell nproc) || status=1; \
+	signoff sim mk/crossings.toml switching comparator_timing peak_detector power_sense bias_mirror \
+	  --corner $(CROSSED) --samples 0 --out build/crossings/blocks -j $(shell nproc) || status=1; \
+	exit $$status
 
 # settled harvester states and drive levels for the benches (takes about a minute)
 conditions:
