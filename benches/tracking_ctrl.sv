@@ -31,8 +31,9 @@ module tracking_ctrl (
 
   // SEARCH STATE PRESET
   // Written on the rising edge of rst_n, between clock edges, so the first SC after reset
-  // is the last SC of a window: it raises track A, and the SC after it compares A (newer)
-  // with B (older, preset by the bench) and makes the decision.
+  // is the last SC of a window: track A is armed and rises at once because the circuit
+  // starts in SC, and the SC after it compares A (newer) with B (older, preset by the
+  // bench) and makes the decision.
   always @(posedge din[1]) begin
     ctrl.search_active = 1'b1;
     ctrl.code          = {din[12], din[11], din[10], din[9], din[8], din[7], din[6], din[5]};
@@ -40,6 +41,7 @@ module tracking_ctrl (
     ctrl.step_log      = 3'd5;  // step 32
     ctrl.older_valid   = 1'b1;
     ctrl.track_hold_b  = 1'b0;
+    ctrl.armed_a       = 1'b1;
     ctrl.entry_index   = 5'd1;
   end
 

@@ -3,7 +3,7 @@ IVERILOG       ?= iverilog
 IVERILOG_FLAGS := -g2012 -Wall
 PYTHON         ?= python3
 
-.PHONY: rtl test-rtl logic-power
+.PHONY: rtl test-rtl logic-power logic-bench peak-table
 
 rtl: $(RTL_BUILD)/ssece_ctrl.vvp $(RTL_BUILD)/tracking_ctrl.vvp
 
@@ -21,3 +21,11 @@ test-rtl: rtl
 
 logic-power: | $(RTL_BUILD)
 	bash rtl/logic_power.sh
+
+# every Icarus testbench in tests/rtl, as the logic bench of the sign-off runs them
+logic-bench:
+	$(PYTHON) benches/logic_bench.py
+
+# settled peaks of the model for the logic bench (about 4 minutes on three cores)
+peak-table:
+	$(PYTHON) model/peak_table.py tests/cases/peak_table.svh

@@ -1,12 +1,16 @@
 import os
 import shutil
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from logic_bench import run_bench  # noqa: E402
+
 RTL = ROOT / "rtl" / "ssece_ctrl.sv"
 TESTS = ROOT / "tests" / "rtl"
 BENCHES = sorted(path.stem for path in TESTS.glob("tb_*.sv"))
@@ -33,16 +37,13 @@ def verdict(result):
 
 def test_bench_list():
     assert {"tb_reset", "tb_sc_timing", "tb_code_follow", "tb_search", "tb_bounds", "tb_skip",
-            "tb_swap", "tb_converge"} <= set(BENCHES)
+            "tb_swap", "tb_converge", "tb_model", "tb_hold"} <= set(BENCHES)
 
 
 @pytest.mark.parametrize("bench", BENCHES)
 def test_icarus(bench, tmp_path):
-    image = tmp_path / f"{bench}.vvp"
-    compiled = run([tool("iverilog"), "-g2012", "-Wall", "-o", str(image), str(RTL),
-                    str(TESTS / "ssece_env.sv"), str(TESTS / f"{bench}.sv")])
-    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-    verdict(run([tool("vvp"), "-n", str(image)]))
+    (checks, failures), output = run_bench(bench, tmp_path)
+    assert failures == 0, output
 
 
 def build_cosim(directory):

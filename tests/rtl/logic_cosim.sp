@@ -52,9 +52,9 @@ let sc2_rise = -1
 let done2_rise = -1
 let done2_fall = -1
 let clk16 = -1
-let clk18 = -1
+let clk19 = -1
 let clk38 = -1
-let clk40 = -1
+let clk41 = -1
 let code0_end = -1
 let code1_end = -1
 let code2_end = -1
@@ -68,9 +68,9 @@ meas tran sc2_rise when v(in_sc)=half rise=2
 meas tran done2_rise when v(sc_done)=half rise=2
 meas tran done2_fall when v(sc_done)=half fall=2
 meas tran clk16 when v(clk)=half rise=16
-meas tran clk18 when v(clk)=half rise=18
+meas tran clk19 when v(clk)=half rise=19
 meas tran clk38 when v(clk)=half rise=38
-meas tran clk40 when v(clk)=half rise=40
+meas tran clk41 when v(clk)=half rise=41
 meas tran code0_end find v(code0) at=1390u
 meas tran code1_end find v(code1) at=1390u
 meas tran code2_end find v(code2) at=1390u
@@ -79,7 +79,7 @@ let fails = 0
 if sc1_rise < 0 or done1_rise < 0 or done1_fall < 0 or sc2_rise < 0 or done2_rise < 0 or done2_fall < 0
   let fails = fails + 1
 end
-if clk16 < 0 or clk18 < 0 or clk38 < 0 or clk40 < 0 or code0_end < 0 or code1_end < 0 or code2_end < 0
+if clk16 < 0 or clk19 < 0 or clk38 < 0 or clk41 < 0 or code0_end < 0 or code1_end < 0 or code2_end < 0
   let fails = fails + 1
 end
 
@@ -88,8 +88,8 @@ let sc1_clocks = (done1_rise - sc1_rise) / 32u
 let sc2_clocks = (done2_rise - sc2_rise) / 32u
 let done1_delay_ns = (done1_rise - clk16) * 1e9
 let done2_delay_ns = (done2_rise - clk38) * 1e9
-let end1_delay_ns = (done1_fall - clk18) * 1e9
-let end2_delay_ns = (done2_fall - clk40) * 1e9
+let end1_delay_ns = (done1_fall - clk19) * 1e9
+let end2_delay_ns = (done2_fall - clk41) * 1e9
 echo "sc1_clocks = $&sc1_clocks"
 echo "sc2_clocks = $&sc2_clocks"
 echo "done1_delay_ns = $&done1_delay_ns"

@@ -8,7 +8,8 @@ module tb_sc_timing;
   localparam time CLOCK = 32us;
 
   // Raise in_sc at a given delay after a rising edge, count the edges until sc_done, then
-  // drop in_sc and check that sc_done falls on the next edge.
+  // drop in_sc and check that sc_done falls on the second edge, once the synchroniser
+  // has passed the low level.
   task automatic short_circuit(input logic [7:0] value, input time phase, input logic [7:0] change_to,
                                output int edges, output time length);
     time start;
@@ -29,9 +30,9 @@ module tb_sc_timing;
     #(CLOCK / 3);
     env.in_sc = 1'b0;
     if (!env.sc_done) env.flag("sc_done fell before in_sc was sampled low");
-    @(posedge env.clk);
+    repeat (2) @(posedge env.clk);
     #1;
-    if (env.sc_done) env.flag("sc_done still high on the first edge that sampled in_sc low");
+    if (env.sc_done) env.flag("sc_done still high two edges after in_sc fell");
     repeat (3) @(posedge env.clk);
   endtask
 
@@ -40,6 +41,7 @@ module tb_sc_timing;
 
   initial begin
     int  edges;
+    int  expected;
     time length;
     bit  held;
 
@@ -52,7 +54,8 @@ module tb_sc_timing;
         env.code_in = value;
         repeat (2) @(posedge env.clk);
         short_circuit(value, phases[index], value, edges, length);
-        env.check(edges == value + 1 && length > value * CLOCK && length <= (value + 1) * CLOCK,
+        expected = (value == 0) ? 2 : value + 1;
+        env.check(edges == expected && length > (expected - 1) * CLOCK && length <= expected * CLOCK,
                   $sformatf("code %0d, in_sc %0d ns after an edge: sc_done on edge %0d, %0.3f clocks",
                             value, phases[index], edges, real'(length) / real'(CLOCK)));
       end
@@ -82,7 +85,10 @@ module tb_sc_timing;
     env.in_sc = 1'b0;
     @(posedge env.clk);
     #1;
-    env.check(!env.sc_done, "sc_done low on the edge after in_sc falls");
+    held = env.sc_done;
+    @(posedge env.clk);
+    #1;
+    env.check(held && !env.sc_done, "sc_done low on the second edge after in_sc falls");
 
     env.finish("tb_sc_timing");
   end
