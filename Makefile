@@ -5,6 +5,7 @@ BENCH ?= extraction
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/flow.mk
 
 .PHONY: all main sim test signoff crossings conditions clean
 
