@@ -70,6 +70,7 @@ if tpk3 > 0
   if abs(vres2) > vres
     let vres = abs(vres2)
   end
+  let ecycle = 1e9*(eout1 + eout2)
   echo "efficiency_pct = $&eff"
   echo "zcc_residual_pct = $&res"
   echo "efficiency_1_pct = $&eff1"
@@ -79,6 +80,7 @@ if tpk3 > 0
   echo "vrec_max_v = $&vrec_max"
   let ipk_ma = 1000*ipk1
   echo "inductor_peak_ma = $&ipk_ma"
+  echo "energy_cycle_nj = $&ecycle"
 else
   echo "extraction: fewer than three peaks, no figure"
 end

@@ -17,8 +17,15 @@ foreach port [all_inputs -no_clocks] {
 }
 set_input_delay -max $io_delay -clock clk $synchronous_inputs
 set_input_delay -min 0.0 -clock clk $synchronous_inputs
-set_output_delay -max $io_delay -clock clk [all_outputs]
-set_output_delay -min 0.0 -clock clk [all_outputs]
+set level_outputs {ps_track_a ps_track_b}
+set clocked_outputs {}
+foreach port [all_outputs] {
+  if {[lsearch -exact $level_outputs [get_name $port]] < 0} {
+    lappend clocked_outputs $port
+  }
+}
+set_output_delay -max $io_delay -clock clk $clocked_outputs
+set_output_delay -min 0.0 -clock clk $clocked_outputs
 
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs -no_clocks]
 set_load 0.01 [all_outputs]
@@ -27,6 +34,12 @@ set_load 0.01 [all_outputs]
 # in_sc has no phase relation to clk, so it gets no hold check. Its delay is held to
 # 2 ns so that every flop that samples it sees the same edge.
 set_max_delay 2.0 -from [get_ports in_sc]
+
+# TRACK LINES
+# The track lines also follow in_sc through one gate with no clock between, because a
+# short SC ends on the first edge that the synchroniser shows it. The power sense acts on
+# their level, so they carry no output delay, and the path from in_sc is held to 100 ns.
+set_max_delay 100.0 -from [get_ports in_sc] -to [get_ports $level_outputs]
 
 # POWER-SENSE COMPARATOR
 # ps_up moves only after the strobe that a clock edge launched, and it is read one clock

@@ -24,7 +24,8 @@ class PowerSense:
         self.random = np.random.default_rng(seed)
 
     def difference(self, newer, older):
-        return self.ratio * (newer - older) + self.droop
+        # the older hold has drifted by droop since it was sampled
+        return self.ratio * (newer - older) - self.droop
 
     def better(self, newer, older):
         seen = self.sign * self.difference(newer, older)

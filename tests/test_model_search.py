@@ -41,9 +41,15 @@ def test_split_strobes_count_as_worse(offset, difference):
 
 
 def test_droop_scales_with_the_window():
-    drooping = replace(QUIET, sense_droop_v=1e-3)
+    # the older hold falls by 1 mV over a 16-period window, so equal peaks read as better
+    drooping = replace(QUIET, sense_droop_v=-1e-3)
     assert PowerSense(drooping, window=16).better(2.0, 2.0)
     assert not PowerSense(drooping, window=4).better(2.0, 2.0)
+
+
+def test_rising_older_hold_reads_as_worse():
+    rising = replace(QUIET, sense_droop_v=1e-3)
+    assert not PowerSense(rising, window=16).better(2.0, 2.0)
 
 
 def test_noise_comes_from_two_seeded_strobes():

@@ -1,0 +1,164 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import agreement  # noqa: E402
+import model_blocks as blocks  # noqa: E402
+
+HENRY = 220e-6
+SERIES = 4.79
+
+
+def ladder(rows):
+    return "\n".join(f"decision {delta} {first} {second}" for delta, first, second in rows) + "\n"
+
+
+# DECISION LADDER
+
+def test_decision_sign_and_offset():
+    # strobe 1 flips between -2 and -1 mV, strobe 2 between 3 and 4 mV, so
+    # offset = sign * (edge_1 - edge_2) / 2 = (-1.5 - 3.5) / 2 = -2.5 mV
+    rows = [(-8, 1, 0), (-2, 1, 0), (-1, 0, 0), (3, 0, 0), (4, 0, 1), (8, 0, 1)]
+    figures = blocks.decision_figures(ladder(rows))
+    assert figures["sense_sign"] == 1
+    assert figures["sense_offset_v"] == pytest.approx(-2.5e-3)
+
+
+def test_decision_reversed_sign():
+    rows = [(-8, 0, 1), (-4, 0, 1), (-1, 0, 1), (1, 1, 0), (8, 1, 0)]
+    figures = blocks.decision_figures(ladder(rows))
+    assert figures["sense_sign"] == -1
+    assert figures["sense_offset_v"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_decision_positive_offset_both_up():
+    rows = [(-32, 1, 0), (-16, 1, 0), (-8, 1, 1), (8, 1, 1), (16, 0, 1), (32, 0, 1)]
+    figures = blocks.decision_figures(ladder(rows))
+    assert figures["sense_offset_v"] == pytest.approx(12e-3)
+
+
+@pytest.mark.parametrize("rows", [
+    [(-8, 1, 1), (-1, 1, 1), (0, 1, 1), (1, 1, 1), (8, 1, 1)],
+    [(-8, 1, 0), (-1, 0, 0), (0, 1, 0), (1, 0, 1), (8, 0, 1)],
+    [(-8, 1, 0), (-1, 1, 0)],
+])
+def test_decision_garbled_fails(rows):
+    with pytest.raises(blocks.BlockError):
+        blocks.decision_figures(ladder(rows))
+
+
+def test_decision_empty_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.decision_figures("no decisions here\n")
+
+
+# PRINTED FIGURES
+
+def test_leakage_sign():
+    figures = blocks.leakage_figures("leakage_a = -2.8e-7\nleakage_level_v = 2.8\n")
+    assert figures["leakage_s"] == pytest.approx(1e-7)
+    with pytest.raises(blocks.BlockError):
+        blocks.leakage_figures("leakage_a = 2.8e-7\nleakage_level_v = 2.8\n")
+
+
+def test_detector_takes_the_longer_delay_in_both_orders():
+    for first, second in ((0.14, 0.16), (0.16, 0.14)):
+        text = f"pk_delay_ms = {first}\nthreshold_v = 3.17\npk_delay_ms = {second}\n"
+        assert blocks.detector_figures(text)["peak_delay_s"] == pytest.approx(0.16e-3)
+
+
+def test_noise_divides_by_gain():
+    assert blocks.noise_figures("gain_dc = 86\nonoise_total_v = 8.6e-3\n")["sense_noise_v"] == pytest.approx(1e-4)
+    with pytest.raises(blocks.BlockError):
+        blocks.noise_figures("gain_dc = 86\nonoise_total_v = nan\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.noise_figures("onoise_total_v = 1e-3\n")
+
+
+# EXTRACTION RECORD
+
+def synthetic_record(r_ext=6.0, r_tr=3.0, vout=2.5, peak=2.8, residual=0.6, delay=20e-9, r_m2=1.5):
+    """One EXT and TR with known resistances, integrated by small steps."""
+    step = 1e-9
+    time, piezo, current = [0.0], [peak], [0.0]
+    # OC before pk
+    for _ in range(1000):
+        time.append(time[-1] + step)
+        piezo.append(peak)
+        current.append(0.0)
+    t_pk = time[-1]
+    v, i = peak, 0.0
+    while v > residual:
+        di = (v - (r_ext + SERIES) * i) / HENRY * step
+        v -= i / 24e-9 * step
+        i += di
+        time.append(time[-1] + step)
+        piezo.append(v)
+        current.append(i)
+    t_end_ext = time[-1]
+    vx_zero = t_end_ext - delay
+    while i > 0:
+        i -= (vout + (r_tr + SERIES) * i) / HENRY * step
+        time.append(time[-1] + step)
+        piezo.append(residual)
+        current.append(i)
+    t_off = time[-1]
+    for _ in range(200):
+        time.append(time[-1] + step)
+        piezo.append(0.0)
+        current.append(0.0)
+    time = np.array(time)
+    current = np.array(current)
+    record = {"time": time, "pa": np.array(piezo), "pb": np.zeros_like(time), "il": current,
+              "vout": np.full_like(time, vout)}
+    record["pk"] = np.where(time >= t_pk, vout, 0.0)
+    record["s0"] = np.where(time < t_end_ext, vout, 0.0)
+    record["s1"] = np.where((time >= t_pk) & (time < t_off), vout, 0.0)
+    vx = np.where(time < t_end_ext, np.array(piezo) - r_ext * current, -r_m2 * current)
+    vx = np.where((time >= vx_zero) & (time < t_end_ext), -1e-3, vx)
+    vx = np.where(time < t_pk, 0.0, vx)
+    record["vx"] = vx
+    return record
+
+
+def test_extraction_recovers_known_resistances():
+    figures = blocks.extraction_figures(synthetic_record(), HENRY, SERIES)
+    assert figures["r_ext_ohm"] == pytest.approx(6.0, rel=0.05)
+    assert figures["r_tr_ohm"] == pytest.approx(3.0, rel=0.1)
+    assert figures["r_m2_ohm"] == pytest.approx(1.5, rel=0.01)
+    assert figures["residual_v"] == pytest.approx(0.6, abs=0.01)
+    assert figures["comparator_delay_s"] == pytest.approx(20e-9, abs=3e-9)
+
+
+def test_extraction_tells_the_paths_apart():
+    low = blocks.extraction_figures(synthetic_record(r_ext=3.0, r_tr=6.0), HENRY, SERIES)
+    high = blocks.extraction_figures(synthetic_record(r_ext=6.0, r_tr=3.0), HENRY, SERIES)
+    assert low["r_ext_ohm"] < high["r_ext_ohm"] and low["r_tr_ohm"] > high["r_tr_ohm"]
+
+
+def test_extraction_without_pk_fails():
+    record = synthetic_record()
+    record["pk"] = np.zeros_like(record["time"])
+    with pytest.raises(blocks.BlockError):
+        blocks.extraction_figures(record, HENRY, SERIES)
+
+
+def test_record_missing_or_short_fails(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.read_record(tmp_path / "none.txt", ["a"])
+    short = tmp_path / "short.txt"
+    short.write_text("0 1 0 2\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_record(short, ["a", "b"])
+
+
+# AGREEMENT
+
+def test_error_sign_and_size():
+    assert agreement.error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert agreement.error_pct(90.0, 100.0) == pytest.approx(-10.0)
+    with pytest.raises(ValueError):
+        agreement.error_pct(100.0, 0.0)
