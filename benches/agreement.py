@@ -22,7 +22,7 @@ def error_pct(model_nj, transistor_nj):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        values, _ = model_blocks.from_environment(folder)
+        values, _ = model_blocks.from_environment(folder, whole_run=True)
         parameters = load(values)
         transistor = model_blocks.printed((folder / "extraction.log").read_text(), "energy_cycle_nj")
         if len(transistor) != 1:

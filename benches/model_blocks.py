@@ -44,8 +44,11 @@ def write_deck(folder, name, header, netlist, parts):
     return deck
 
 
-def whole_circuit_deck(folder, name, header, netlist, source):
-    """A whole-circuit bench deck with the corner's models and cells and the logic image."""
+def whole_circuit_deck(folder, name, header, netlist, source, stop=None):
+    """A whole-circuit bench deck with the corner's models and cells and the logic image.
+
+    With stop, the deck's one transient ends there instead.
+    """
     image = ROOT / "build" / "rtl" / "ssece_ctrl.vvp"
     if not image.is_file():
         raise BlockError(f"no logic image {image}; run make rtl")
@@ -53,6 +56,10 @@ def whole_circuit_deck(folder, name, header, netlist, source):
     body = "\n".join(lines[1:])
     body = body.replace(".include benches/", f".include {ROOT}/benches/").replace(".include ip/", f".include {ROOT}/ip/")
     body = body.replace("$ROOT/build/rtl/ssece_ctrl.vvp", str(image))
+    if stop is not None:
+        body, count = re.subn(r"^tran (\S+) (\S+) ", rf"tran \1 {stop} ", body, flags=re.MULTILINE)
+        if count != 1:
+            raise BlockError(f"{source}: expected one tran line, found {count}")
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(f"{name}: {lines[0]}\n.include {header}\n.include {netlist}\n{body}\n")
     return deck
@@ -255,11 +262,24 @@ def detector_figures(text):
 
 # THE SET OF RUNS
 
-def parameters(folder, corner, header, netlist, seeds=SEEDS):
+def corner_supply(header):
+    found = re.findall(rf"^\.param vdd\s*=\s*({NUMBER})\s*$", Path(header).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise BlockError(f"{header}: expected one .param vdd line")
+    return float(found[0])
+
+
+def parameters(folder, corner, header, netlist, seeds=SEEDS, whole_run=False):
+    """Every model parameter at the corner.
+
+    The extraction deck runs to its first transfer only (10 ms), unless whole_run asks
+    for all of it, as the agreement bench does for its energy per cycle.
+    """
     folder = Path(folder)
     henry, series_ohm = inductor()
 
-    run(whole_circuit_deck(folder, "extraction", header, netlist, "benches/extraction.sp"))
+    run(whole_circuit_deck(folder, "extraction", header, netlist, "benches/extraction.sp",
+                           None if whole_run else "10m"))
     extraction = extraction_figures(read_record(folder / "extraction_record.txt", EXTRACTION_VECTORS),
                                     henry, series_ohm)
 
@@ -286,7 +306,7 @@ def parameters(folder, corner, header, netlist, seeds=SEEDS):
     decision = decision_figures(ladder_text)
     values = {
         "corner": corner,
-        "vout_v": extraction["vout_v"],
+        "vout_v": corner_supply(header),
         "clock_s": CLOCK,
         "residual_v": extraction["residual_v"],
         "r_ext_ohm": extraction["r_ext_ohm"],
@@ -309,11 +329,11 @@ def parameters(folder, corner, header, netlist, seeds=SEEDS):
     return values, extraction
 
 
-def from_environment(folder):
+def from_environment(folder, whole_run=False):
     try:
         corner = os.environ["SIGNOFF_CORNER"]
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         raise BlockError(f"{missing} is not set")
-    return parameters(folder, corner, header, netlist)
+    return parameters(folder, corner, header, netlist, whole_run=whole_run)

@@ -8,11 +8,11 @@ VPB pb 0 0
 .control
 set num_threads=1
 save i(vpz) v(pa)
-tran 0.1u 20u 0 0.5u
+tran 0.5u 200u 0 2u
 let drawn = -1
-meas tran drawn avg i(vpz) from=10u to=20u
+meas tran drawn avg i(vpz) from=100u to=200u
 let level = -1
-meas tran level find v(pa) at=20u
+meas tran level find v(pa) at=200u
 echo "leakage_a = $&drawn"
 echo "leakage_level_v = $&level"
 .endc

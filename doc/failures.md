@@ -185,3 +185,12 @@ With the slope clamp, the switching bench gives 3.235 V at typ (M1), 3.202 V at 
 ## Whole-circuit runs stopping early in OC with the 10 us step (benches)
 The sign-off run of this revision before the detector clamp, with the new clock and a 10 us step limit, stopped the sequence bench at fast (code 64 at 8.94 ms, and the default code 32 at 1.16 ms, 100 to 250 us into an OC) and 11 of the 30 mismatch runs at slow, most of them in the first OC or at the first peak. Every other run of that sign-off went through. With the step held to 4 us, the two fast runs and mismatch samples 2, 11, 14, 16 and 21 ran through, while samples 4 and 5 still stopped early in the first OC. The decks now hold the step to 4 us. In the sign-off run (revision 6a465c3) with the 4 us step and the slope clamp every nominal run went through and 5 of the 30 mismatch runs stopped (samples 5, 7, 11, 14 and 19, between 5.1 and 6.1 ms). This limits the exposure, it does not remove the cause: a slow detector transition that the step control does not see, after which Newton fails at every step size.
 - On revision e99ead3 (slope clamp, 4 us step) `make crossings` gives: every block row met again at the three crossed corners; the sequence bench runs through at ff, 1.6 V, 70 C (SC error 0.34 clock) and at ff, 3.3 V, 70 C (0.03 clock) but stops at 16.18 ms, near the second peak, at ss, 1.6 V, 0 C with bcs passives (timestep too small); the switching bench runs through at all three (ZVC chain 25.3 to 30.4 ns, gate stress 3.23, 3.25 and 3.59 V).
+
+## Stand-alone extraction block stopping (model bench)
+The model's path parameters were first to come from a block run: the nvc, power stage, comparator, power sense and bias around a 24 nF piezo charged to 2.8 V, with pk from the bench and the latches forced into OC. That run stopped with timestep too small at the start of EXT (node pa, vx or the inductor's middle node, 6 ns after the pk edge) or at the ZCC (node vx or M3's gate) in three of the five corners. A 200 ns pk edge, vrec set at the operating point, step limits of 4, 1, 0.5 and 0.2 us, a 1 or 0.1 ohm series resistance in the piezo and the bench harvester in place of the bare capacitor each moved the stop to another corner or another event, and stopping the run as SC starts did not help. The cause is not established. It is the same class of stop as the low-voltage yield runs: an event entered from a long, quiet step. The model bench now takes the residual, the EXT and TR path resistances, R(M2) and the comparator's delay and offset from the first half-cycle of the whole-circuit extraction deck at the corner, and its block runs are the switch network's leakage, the detector bench and three power-sense decks.
+
+## Power-sense comparator offset far above its budget (model, first attempt)
+The model bench's decision ladder (holds preset 0.25 to 32 mV apart, two strobes with the inputs swapped) on the schematic power sense with the kit's mismatch models gave +12, +6, +6, +24 and -12 mV for seeds 1 to 5 at typ, a sigma of 13.0 mV (16.5 mV at slow_hot), against 1.5 mV in the decision budget. The nominal offset is -0.125 mV. Because a split counts as worse, the offset is a dead band, and at +-3 sigma the search from code 0 never gets past its first steps: calibration_52 is 39.4 % at typ (97.6 % at the nominal offset) and calibration_56 73.3 %. With the same parameters the model passes both rows up to a sigma of 5 mV and fails from 7 mV. The comparator's 5/2 um PMOS pair and 2/1 um NMOS mirror loads in weak inversion were never sized for mismatch. The first attempt is a resize of the pair and loads.
+
+## Track-line path in the logic flow
+With the two-flop synchroniser the track lines follow the raw in_sc through one gate, so a short SC still closes the tracking hold before the SC ends. The first flow run on that logic gave -6398 ns of slack at both corners: the 2 ns bound on paths from in_sc met the 6.4 us output delay of every output. The track lines drive the power sense's hold switches on their level, so they now carry no output delay, and the path from in_sc to them is held to 100 ns (slack 0.252 ns at slow and 0.092 ns at fast, both on hold paths).
