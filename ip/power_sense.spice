@@ -139,16 +139,25 @@ XMIBG ib strobe_hv_n gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=
 * 400 nA tail while strobed. The PMOS pair sits in its own well at tail to keep
 * 0.48 V inputs working at vout = 1.6 V.
 XMPT tail bias_p vout vout sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPIN1 out_1 in_p tail tail sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMPIN2 out_2 in_n tail tail sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMNL1 out_1 out_1 gnd gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNL2 out_2 out_1 gnd gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Pair and loads are sized for random offset (about 1.4 mV sigma at typ). The long loads
+* run near strong inversion, so their threshold mismatch counts at under half.
+XMPIN1 out_1 in_p tail tail sg13_hv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMPIN2 out_2 in_n tail tail sg13_hv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMNL1 out_1 out_1 gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNL2 out_2 out_1 gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Gate load on out_2 to balance the two load gates on out_1. Without it out_2 runs ahead of
+* out_1 at each strobe and a small input takes about 5 us to pull it back.
+XMNCB gnd out_2 gnd gnd sg13_hv_nmos w=2u l=12u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Tail and both outputs are held at gnd between strobes. A floating tail drifts for hundreds
+* of ms and its swing couples onto the holds through the pair's gate capacitance.
+XMNCT tail strobe_hv_n gnd gnd sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNC1 out_1 strobe_hv_n gnd gnd sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNCL out_2 strobe_hv_n gnd gnd sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * SECOND STAGE
 * MN2S matches MNL1 at the same 200 nA, so it trips at out_2 = out_1
 XMP2S out_3 bias_p vout vout sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN2S out_3 out_2 gnd gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN2S out_3 out_2 gnd gnd sg13_hv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPCL out_3 strobe_hv vout vout sg13_hv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * OUTPUT TO VCORE
