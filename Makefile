@@ -6,6 +6,7 @@ BENCH ?= extraction
 include mk/rtl.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/datasheet.mk
 
 .PHONY: all main sim test signoff crossings conditions clean
 

@@ -5,7 +5,10 @@ extraction: code 64 at 52 Hz, rated drive, two half-cycles from reset
 .include ip/ssece.spice
 .model ssece_ctrl_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/ssece_ctrl.vvp"])
 .param code=64 search=0 wsel=3
-XH pa pb harvester amp={rated_c64_amp} freq={rated_c64_freq} phase={rated_c64_phase} vcm={rated_c64_vcm}
+* settled peak of the piezo; the harvester is linear, so drive and start state scale the whole orbit
+.param peak=2.8
+XH pa pb harvester amp={rated_c64_amp*(peak/2.8)} freq={rated_c64_freq} phase={rated_c64_phase}
++ vcm={rated_c64_vcm*(peak/2.8)}
 .include benches/common_top.inc
 
 .control
