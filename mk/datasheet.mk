@@ -1,12 +1,12 @@
 PYTHON ?= python3
 
 SWEEP_CORNERS := typ,slow_hot
-SWEEP_PEAKS   := 1.0,1.5,2.0,2.5,3.0
+SWEEP_PEAKS   := 1.0,1.5,2.0,2.5,2.8,3.0
 SWEEP_OUT     := build/efficiency_sweep
 
 .PHONY: efficiency-sweep plots
 
-# extraction bench over the piezo peak, outside the sign-off (ten runs of about 10 CPU-minutes)
+# extraction bench over the piezo peak, outside the sign-off (twelve runs of about 10 CPU-minutes)
 # Three runs at once leave the machine's other cores free. The CSV is written even when a run
 # stops, and the target then still fails.
 efficiency-sweep: rtl layout
