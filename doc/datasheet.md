@@ -1,0 +1,177 @@
+# SSECE harvesting interface datasheet
+
+SSECE is a self-tuning interface between a piezoelectric harvester and a storage capacitor, built on IHP SG13G2 with sg13_hv devices wherever a node sees the piezo or the storage voltage. It takes the piezo through shorted synchronous electrical charge extraction twice per vibration period. The piezo is shorted for a time set by an 8-bit code, left open until its rectified voltage peaks, emptied into an off-chip 220 uH inductor, and the inductor is then emptied into the storage. Shorting the piezo before each open circuit shifts the harvester's effective resonance toward the vibration frequency. A perturb-and-observe search in the logic moves the code toward the highest harvested power, holds it, and searches again from time to time.
+
+```
+ piezo pa,pb ──┬──────────── M0 (short) ─────────────┐
+               └─ nvc ── vrec ─ M1 ∥ M1N ─ vx ─ L 220u ─ lx ─ M3 ── vout (storage)
+                   │                M2 to gnd       M4 (two stacked) to gnd
+                   │                  │ vx
+   peak_detector ◄─┤       zc_comparator (ZVC/ZCC, drawn) ──► zc
+   power_sense   ◄─┘                                     │
+        │ up              power_stage: drivers, level shifters, phase latches
+        ▼                        ▲ sc_done      │ in_sc
+   ssece_ctrl (SystemVerilog, vcore): SC counter, search
+   bias_mirror: 100 nA from the bench, scaled copies to every block
+```
+
+The analog blocks are hand-written SPICE subcircuits in `ip/`, and the top `ip/ssece.spice` holds instances only. The ZVC/ZCC comparator is also drawn, and every whole-circuit figure below uses its extracted netlist with the other blocks as schematics. The controller `rtl/ssece_ctrl.sv` runs on vcore and is synthesized to kit standard cells.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| pa, pb | analog | piezo | piezo terminals, shorted by M0 and rectified by the nvc |
+| vx | analog | power | bridge end of the off-chip inductor (M1, M1N from vrec, M2 to gnd) |
+| lx | analog | power | storage end of the off-chip inductor (M3 to vout, M4 to gnd) |
+| vout | supply | storage | storage capacitor, which also supplies the analog blocks (1.6 to 3.3 V) |
+| gnd | supply | | ground |
+| vcore | supply | core | 1.2 V rail of the host chip for the logic |
+| ibias | input | vout | 100 nA reference current, drawn from vout by the host |
+| clk | input | vcore | 31.25 kHz counter clock |
+| rst_n | input | vcore | reset, active low |
+| search_en | input | vcore | 1 runs the search, 0 holds code_in |
+| code_in[7:0] | input | vcore | fixed code while search_en is low |
+| window_sel[1:0] | input | vcore | search window of 1, 4, 8 or 16 vibration periods (0 to 3) |
+| code[7:0] | output | vcore | code in use |
+
+Internal nets between the blocks (vrec, zc, pk, sc_done, in_sc, cmp_en, pd_arm, up and the power-sense controls) are not pins. The architecture lists the ports of each block.
+
+## Operating conditions
+
+| item | value |
+|---|---|
+| vout | 1.6 to 3.3 V |
+| temperature | 0 to 70 C |
+| vcore | 1.2 V (1.08 V at the slow corners, 1.32 V at fast) through 10 ohm of grid |
+| bias | 100 nA into ibias |
+| clock | 31.25 kHz at vcore level through 1 kohm, 20 ns edges |
+| harvester (bench model) | Cp 24 nF, k² 21 %, mechanical Q 25, short-circuit resonance 51.0 Hz, open-circuit resonance 56.1 Hz |
+| vibration | 52 to 56 Hz, rectified peaks below 3.0 V |
+| inductor (bench model) | 220 uH with 4.79 ohm in series (Q 20 at 69.3 kHz) |
+| storage (bench model) | 10 uF with 0.1 ohm |
+
+The corners are typ (tt, 2.5 V, 27 C), slow (ss, 1.6 V, 0 C), slow_hot (ss, 1.6 V, 70 C), slow_high (ss, 3.3 V, 0 C) and fast (ff, 3.3 V, 70 C), with worst-case passives at the slow corners and best-case passives at fast.
+
+## Operation
+
+Each half-cycle runs four phases.
+
+| phase | M0 | M1 | M2 | M3 | M4 | ends when |
+|---|---|---|---|---|---|---|
+| short circuit (SC) | on | off | on | off | on | the counter reaches the code |
+| open circuit (OC) | off | off | on | off | on | the peak detector fires |
+| extraction (EXT) | off | on | off | off | on | the comparator rises (ZVC) |
+| transfer (TR) | off | off | on | on | off | the comparator falls (ZCC) |
+
+- SC lasts (code + 1) clocks of 32 us, so code 255 (8.19 ms) still ends before the next peak at 56 Hz. SC starts when TR ends and ends on a clock edge, so its length varies by up to one clock.
+- In OC the peak detector arms when vrec rises through 0.4 V and fires at the peak, or at the early-extraction level (3.05 to 3.25 V) when a code step lifts the peak toward the 3.3 V gate rating.
+- In EXT the piezo is emptied through the nvc, M1 and M1N into the inductor. At ZVC the blanked comparator output turns M2 on and M1N and M4 off ahead of the phase latch.
+- In TR the inductor is emptied into the storage through M3 until the comparator sees the current reach zero.
+
+The search compares settled peaks. In the last OC of a window one sample-hold of the power sense tracks the peak, and in the first clock of the next SC the sense comparator is strobed twice against the other hold, with its inputs swapped between the strobes. Both strobes must agree for the window to count as better. The search starts at code 0 going up with a step of 64. A worse window reverses the direction and halves the step, down to 1, and a move that would cross 0 or 255 reverses, halves and moves inward in the same decision. A window with an interval over 340 clocks between SC entries (a skipped peak) counts as worse. After four reversals at step 1 the code is held for 1024 windows and the search restarts at step 8. The default window is 16 periods (308 ms at 52 Hz), because only settled peaks give the right sign.
+
+## Results
+
+The figures below come from the `.ci/run` of revision 6a465c3 on a clean clone (SIGNOFF OPEN for ssece with every failure on signoff/pending, 43 minutes and 329 CPU-minutes on 8 cores), as quoted in the README. Whole-circuit rows come from transistors with schematic blocks and the extracted comparator, comparator rows from the extracted comparator alone, and block rows from the block's schematic. The model, agreement, logic and flow rows come from a run that is being made now, and their figures are kept in the README.
+
+| row | limit | typ | slow | slow_hot | slow_high | fast | source |
+|---|---|---|---|---|---|---|---|
+| efficiency_typ (%) | >= 75 at typ | 79.2 | | | | | whole circuit, extracted comparator |
+| efficiency (%) | >= 70 | 79.2 | 73.2 | 72.5 | 80.5 | 84.2 | whole circuit, extracted comparator |
+| zcc_residual (%) | <= 15 | 2.3 | 1.7 | 1.4 | 3.7 | 2.2 | whole circuit, extracted comparator |
+| offset_sigma (mV), 30 samples | <= 4 at slow | | 1.87 | | | | comparator, extracted |
+| sequence_typ, sequence (code 0, 64) | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | whole circuit, extracted comparator |
+| sc_duration (clocks), code 32 | <= 1 | 0.38 | 0.32 | 0.12 | 0.40 | 0.90 | whole circuit, extracted comparator |
+| low_voltage_yield, 30 samples | 1 at slow | | not met, 5 runs stop | | | | whole circuit, extracted comparator |
+| tracking (case 1, 2) | 1 | 1, 1 | | | | | whole circuit, extracted comparator |
+| controller_power (uW) | <= 2 at typ | 1.04 | | | | | transistors (0.86 analog) and synthesized netlist (0.18 logic) |
+| calibration_52, calibration_56 (%) | >= 90 | see README, Results | | | | | model |
+| sece_gain_52 | >= 1.3, stretch | see README, Results | | | | | model |
+| model_agreement (%) | <= 10 at typ | see README, Results | | | | | model against whole circuit |
+| logic_bench (failures) | 0 | see README, Results | | | | | Icarus, RTL |
+| flow_violations, slack_slow, slack_fast | 0, >= 0 ns, >= 0 ns | see README, Results | | | | | OpenROAD flow |
+
+Rows of the project's own configuration, from the same run:
+
+| row | limit | typ | slow | slow_hot | slow_high | fast | source |
+|---|---|---|---|---|---|---|---|
+| gate_stress (V) | <= 3.3 | 3.23 | 3.20 | 3.18 | 4.02 | 3.59 | switching bench, every sg13_hv device |
+| zvc_chain (ns) | <= 40 | 28.9 | 26.5 | 29.1 | 31.6 | 30.6 | switching bench |
+| startup (forced EXT, forced TR) | 1 | 1, 1 | 1, 1 | | | | sequence bench |
+| startup_current (mA) | <= 10 | 0.0004, 0.50 | 0.0005, 0.43 | | | | sequence bench |
+| zvc_delay (ns) | <= 20 | 12.1 | 14.7 | 14.5 | 14.5 | 17.1 | comparator, extracted |
+| zcc_error (mV) | -2 to 2 | 0.56 | 0.35 | 0.28 | 0.91 | 0.48 | comparator, extracted |
+| early_extraction_level (V) | 3.05 to 3.25 | 3.170 | 3.128 | 3.129 | 3.167 | 3.209 | peak detector, schematic |
+| early_extraction_level_mismatch (V), 30 samples | 3.05 to 3.25 | | | 3.111 to 3.149 | | | peak detector, schematic |
+| pk_delay (ms), 2.9 V and 1.0 V peaks | <= 0.2 | 0.163 | 0.155 | 0.190 | 0.163 | 0.172 | peak detector, schematic |
+| pk_hold, pk_reset | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | peak detector, schematic |
+| peak_detector_power (nW) | <= 400 at typ | 349 | | | | | peak detector, schematic |
+| reference_startup (ms) | <= 1 | 0.25 | 0.33 | 0.30 | 0.31 | 0.19 | peak detector, schematic |
+| hold_droop (mV) | -1 to 1 at fast | | | | | -0.23 | power sense, schematic |
+| bias_copies (%) | -10 to 10 | 2.5 | 0.5 | 0.8 | 3.8 | 3.9 | bias mirror, schematic |
+
+The drawn comparator passes DRC with zero errors and LVS in its own configuration (signoff/zc_comparator.toml, SIGNOFF PASS in the same `.ci/run`, 14 CPU-minutes). The gate stress and low-voltage yield rows are not met, and both are described under Known limits. The logic synthesizes to 422 kit cells and draws about 181 nW at typ by `rtl/logic_power.sh`, an older estimate that the README marks as not rerun.
+
+## Efficiency against peak voltage
+
+We ran the extraction bench at code 64 and 52 Hz with the harvester's drive and start state scaled to each peak, at typ and slow_hot (`make efficiency-sweep`, schematic blocks, extracted comparator). The harvester is linear, so the scaled start is the settled orbit at that peak. The figures are in `doc/efficiency_sweep.csv`, whose first line names the revision. The efficiency is the lower of the two half-cycles.
+
+SWEEP_TABLE
+
+![Efficiency against peak](efficiency_sweep.png)
+
+SWEEP_NOTES
+
+## Where the energy goes
+
+The shares below are parts of the piezo energy at the peak, measured on the lower half-cycle by `benches/extraction_losses.py` from the extraction bench's record. The balance closes each column. It holds M3's leakage over the half-cycle, and it goes negative where M3's well diode carries part of the transfer during the dead times, which the efficiency (energy through M3's channel) does not count.
+
+| loss (%) | typ | slow | slow_hot | slow_high | fast |
+|---|---|---|---|---|---|
+| charge left on Cp | 3.2 | 3.9 | 3.0 | 4.3 | 2.3 |
+| nvc | 7.3 | 7.9 | 8.5 | 7.6 | 6.9 |
+| M1, M1N | 0.5, 0.2 | 1.2, 0.5 | 1.3, 0.4 | 0.3, 0.2 | 0.2, 0.2 |
+| M4 | 0.7 | 0.8 | 1.1 | 1.1 | 1.8 |
+| inductor in EXT, in TR | 5.2, 2.6 | 5.0, 3.7 | 5.1, 3.7 | 5.1, 2.0 | 5.5, 2.1 |
+| M2, M3 | 0.8, 0.9 | 1.8, 1.9 | 2.3, 2.2 | 0.5, 1.1 | 0.5, 1.5 |
+| balance | -0.5 | 0.1 | 0.0 | -2.5 | -5.3 |
+
+This table is from the `.ci/run` of revision 6a465c3 at a 2.8 V peak. The plot shows the same shares at 2.8 V from the efficiency sweep.
+
+![Loss shares at 2.8 V](loss_shares.png)
+
+LOSS_NOTES
+
+## Search and harvested power (model)
+
+The Python model in `model/` solves the linear harvester phase by phase with the measured block parameters, including early extraction, skipped peaks and the clock quantization of SC. The plots below are made by `make plots` (`doc/plots.py`) from the parameter fixture `tests/cases/model_params_typ.json`, a typ parameter set kept for the model's tests, not from the block runs of a sign-off. The figures of the model rows at each corner are in the README. Every plot title names its parameter file.
+
+![Harvested power against code, model](model_power_code.png)
+
+With these parameters and the search drive (1.462 V, which settles at 2.8 V at the ideal 52 Hz optimum), the settled power at 52 Hz rises from 2.92 uW at code 0 to 7.31 uW at code 186, 2.5 times plain SECE. At 56 Hz the optimum is code 108 with 5.91 uW against 4.02 uW at code 0. Between codes 186 and 220 at 56 Hz the settled peaks fall toward the 0.4 V arming level and the power collapses, apart from a few codes where a lobe is skipped. Above code 222 the orbit skips every other lobe and extracts once per period at about 3.0 V. The search judges a window with a skipped peak as worse.
+
+![Calibration from code 0 at 52 Hz, model](model_calibration.png)
+
+From code 0 at 52 Hz with the nominal sense offset, the power of the model's search first stays above 90 % of the sweep optimum for a whole window (16 periods) from period 109. It first holds at code 184, at SC entry 672, and periods 451 to 500 give 99.9 % of the optimum. The calibration rows of the sign-off take the worst of the nominal offset and ±3 sigma at each corner, and their figures are in the README.
+
+## Layout
+
+The ZVC/ZCC comparator is the drawn block (`layout/zc_comparator.py`, `make layout-png` for the picture).
+
+![Comparator layout](zc_comparator_layout.png)
+
+## Known limits
+
+These items are open on signoff/pending.
+
+- Gate stress is above the 3.3 V rating at two corners. At slow_high the stacked PMOS of the s0 set gate sees 4.02 V at the first clock edge after reset, and at fast M0 sees 3.59 V with pb below ground and its gate at vout (switching bench). The other corners stay at 3.18 to 3.23 V.
+- The low-voltage yield is not met. Of the 30 mismatch runs of the sequence bench at slow, samples 5, 7, 11, 14 and 19 stop with "timestep too small" between 5.1 and 6.1 ms, near the first peak, while a slow detector transition falls inside one step. The nominal runs complete at every corner. This is the third recorded attempt.
+- The whole `.ci/run` takes 329 CPU-minutes against the 200 that keep CI inside 120 minutes on two cores. The sequence bench alone takes 238, and the switching events now set the CPU.
+- The SC length follows the phase of the vibration against the clock, so two compared peaks at the same code can follow short circuits that differ by up to one clock. At 52 Hz this is a 0.6 to 1.0 % difference in peak, above the 0.5 % static decision budget, by the architecture's analysis. The model carries the quantization, and a prescaler restarted at SC entry is the planned fix.
+- The power sense's offset is being resized against the decision budget, and the model and calibration figures that depend on it come from the run in progress.
+- M2 and M1N are driven from vout, so R(M2) moves with vout (about 1 ohm at fast and 1.7 ohm at slow), and their gates see vout plus the ZVC undershoot at 3.3 V. The lower fixed gate level is not built.
+- M3 turns on after M4's gate is sensed low, not from lx rising.
+- Over 30 mismatch samples of the peak detector at slow_hot, 21 give a pk delay outside 0.2 ms at 1.0 or 2.9 V peaks (peak detector bench, schematic). Auto-zeroing the slope mirror in SC is the planned fix.
+- Outside the sign-off (`make crossings`), the sequence bench at ss, 1.6 V and 0 C with best-case passives stops with "timestep too small" at 16.18 ms, near the second peak. Every block row met at the three crossed corners.
+- The recorded 30-seed zcc_residual run at slow_high and fast, the switch-network leakage per corner, and the model run near 53 Hz at the largest steady peak with the measured early-extraction level are not built.
