@@ -69,8 +69,8 @@ def efficiency_plot(header, rows, path):
         peaks = [abs(float(row["peak_v"])) for row in done]
         efficiencies = [float(row["efficiency_pct"]) for row in done]
         axes.plot(peaks, efficiencies, "o-", color=COLOURS[corner], label=corner)
-    axes.axhline(70, color="grey", linestyle="--", linewidth=0.8)
-    axes.axhline(75, color="grey", linestyle=":", linewidth=0.8)
+    axes.axhline(75, color="grey", linestyle=":", linewidth=0.8, label="75 % at typ, 2.8 V")
+    axes.axhline(70, color="grey", linestyle="--", linewidth=0.8, label="70 % at every corner, 2.8 V")
     axes.set_xlabel("piezo voltage at the first peak (V)")
     axes.set_ylabel("efficiency, lower half-cycle (%)")
     axes.set_title("Efficiency against peak, extraction bench, code 64 at 52 Hz\n"
@@ -154,9 +154,9 @@ def calibration_plot(interface, parameters, drive, source, path):
     lower.set_xlim(0, len(rows))
     lower.grid(alpha=0.3)
     lower.legend(fontsize=7, loc="lower right")
-    upper.set_title(f"Calibration from code 0 at 52 Hz, model, {source}\n"
-                    f"nominal sense offset, seed 1, search drive {drive:.4g} V, periods 451 to 500 give\n"
-                    f"{share:.1f} % of the optimum, code {search.code} at the end", fontsize=9)
+    upper.set_title(f"Calibration from code 0 at 52 Hz, model\n{source}, nominal sense offset, seed 1\n"
+                    f"drive {drive:.4g} V, periods 451 to 500 at {share:.1f} % of the optimum, "
+                    f"code {search.code} at the end", fontsize=8)
     save(figure, path)
 
 

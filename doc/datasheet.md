@@ -35,7 +35,7 @@ The analog blocks are hand-written SPICE subcircuits in `ip/`, and the top `ip/s
 | window_sel[1:0] | input | vcore | search window of 1, 4, 8 or 16 vibration periods (0 to 3) |
 | code[7:0] | output | vcore | code in use |
 
-Internal nets between the blocks (vrec, zc, pk, sc_done, in_sc, cmp_en, pd_arm, up and the power-sense controls) are not pins. The architecture lists the ports of each block.
+Internal nets between the blocks (vrec, zc, pk, sc_done, in_sc, cmp_en, pd_arm, up and the power-sense controls) are not pins. Each block's ports are on its subcircuit line in `ip/`.
 
 ## Operating conditions
 
@@ -117,11 +117,20 @@ The drawn comparator passes DRC with zero errors and LVS in its own configuratio
 
 We ran the extraction bench at code 64 and 52 Hz with the harvester's drive and start state scaled to each peak, at typ and slow_hot (`make efficiency-sweep`, schematic blocks, extracted comparator). The harvester is linear, so the scaled start is the settled orbit at that peak. The figures are in `doc/efficiency_sweep.csv`, whose first line names the revision. The efficiency is the lower of the two half-cycles.
 
-SWEEP_TABLE
+| peak setting (V) | first peak, typ / slow_hot (V) | efficiency, typ (%) | efficiency, slow_hot (%) | left on Cp, typ / slow_hot (%) | nvc, typ / slow_hot (%) |
+|---|---|---|---|---|---|
+| 1.0 | 0.996 / 0.994 | 50.2 | 42.9 | 29.4 / 29.2 | 20.4 / 23.4 |
+| 1.5 | 1.494 / 1.491 | 68.3 | 61.8 | 12.3 / 12.0 | 14.6 / 16.9 |
+| 2.0 | 1.992 / 1.989 | 75.1 | 68.8 | 6.6 / 6.4 | 10.7 / 12.4 |
+| 2.5 | 2.490 / 2.486 | 78.2 | 71.7 | 4.0 / 3.9 | 8.3 / 9.7 |
+| 2.8 | 2.789 / 2.785 | 79.2 | 72.5 | 3.2 / 3.0 | 7.3 / 8.5 |
+| 3.0 | 2.988 / 2.984 | 79.6 | 72.8 | 2.7 / 2.5 | 6.7 / 7.7 |
 
 ![Efficiency against peak](efficiency_sweep.png)
 
-SWEEP_NOTES
+All twelve runs completed and printed every figure. They ran on revision 78d0039, which has the same `ip/` as the `.ci/run` above and a later `rtl/ssece_ctrl.sv`, and the 2.8 V points agree with that run (79.2 % and 72.5 %). The sweep took 4,410 user seconds by /usr/bin/time (73.5 CPU-minutes, 27 minutes with three runs at once), and each run took 342 to 496 s by the times of its folder.
+
+The residual on Cp stays near 0.5 V at every peak (0.53 V at 1.0 V and 0.49 V at 2.8 V, typ), so the share it leaves grows as the square of the inverse peak. The nvc's share grows as well, because its gates are driven by the falling piezo voltage. Linear between the points, the efficiency at typ falls below 75 % just under a 2.0 V peak, and at slow_hot it falls below 70 % near 2.2 V. The efficiency rows are defined at 2.8 V, so these lower peaks are characterization only. The inductor current at M3 off stays within 8.4 % of its peak (typ at 1.0 V) over the whole sweep.
 
 ## Where the energy goes
 
@@ -141,15 +150,15 @@ This table is from the `.ci/run` of revision 6a465c3 at a 2.8 V peak. The plot s
 
 ![Loss shares at 2.8 V](loss_shares.png)
 
-LOSS_NOTES
+The sweep's shares at 2.8 V (revision 78d0039) match the table within 0.1 point at typ and slow_hot. The nvc is the largest loss at both corners, and at slow_hot M2 and M3 take 2.3 % and 2.2 % against 0.8 % and 0.9 % at typ, where the gate drive is the 1.6 V vout at the slow process.
 
 ## Search and harvested power (model)
 
-The Python model in `model/` solves the linear harvester phase by phase with the measured block parameters, including early extraction, skipped peaks and the clock quantization of SC. The plots below are made by `make plots` (`doc/plots.py`) from the parameter fixture `tests/cases/model_params_typ.json`, a typ parameter set kept for the model's tests, not from the block runs of a sign-off. The figures of the model rows at each corner are in the README. Every plot title names its parameter file.
+The Python model in `model/` solves the linear harvester phase by phase with the measured block parameters, including early extraction, skipped peaks and the clock quantization of SC. The plots below are made by `make plots` (`doc/plots.py`, 7.7 CPU seconds) with the model of revision 3203237 and the parameter fixture `tests/cases/model_params_typ.json`, a typ parameter set kept for the model's tests, not from the block runs of a sign-off. The figures of the model rows at each corner are in the README. Every plot title names its parameter file.
 
 ![Harvested power against code, model](model_power_code.png)
 
-With these parameters and the search drive (1.462 V, which settles at 2.8 V at the ideal 52 Hz optimum), the settled power at 52 Hz rises from 2.92 uW at code 0 to 7.31 uW at code 186, 2.5 times plain SECE. At 56 Hz the optimum is code 108 with 5.91 uW against 4.02 uW at code 0. Between codes 186 and 220 at 56 Hz the settled peaks fall toward the 0.4 V arming level and the power collapses, apart from a few codes where a lobe is skipped. Above code 222 the orbit skips every other lobe and extracts once per period at about 3.0 V. The search judges a window with a skipped peak as worse.
+With these parameters and the search drive (1.462 V, which settles at 2.8 V at the ideal 52 Hz optimum), the settled power at 52 Hz rises from 2.92 uW at code 0 to 7.31 uW at code 186, 2.5 times plain SECE. At 56 Hz the optimum is code 108 with 5.91 uW against 4.02 uW at code 0. Past the optimum at 56 Hz the settled peak falls steadily, and near code 204 it reaches the 0.4 V arming level and the power goes to zero. From code 221 on, the settled orbit skips every other lobe and extracts once per period (about 3.0 V from code 223), and between 210 and 220 the model settles on one orbit or the other. The search judges a window with a skipped peak as worse.
 
 ![Calibration from code 0 at 52 Hz, model](model_calibration.png)
 
@@ -163,15 +172,15 @@ The ZVC/ZCC comparator is the drawn block (`layout/zc_comparator.py`, `make layo
 
 ## Known limits
 
-These items are open on signoff/pending.
+The items below are open on signoff/pending, apart from the power-sense offset, which is being resized now.
 
-- Gate stress is above the 3.3 V rating at two corners. At slow_high the stacked PMOS of the s0 set gate sees 4.02 V at the first clock edge after reset, and at fast M0 sees 3.59 V with pb below ground and its gate at vout (switching bench). The other corners stay at 3.18 to 3.23 V.
+- Gate stress is above the 3.3 V rating at two corners. At slow_high the stacked PMOS of the s0 set gate sees 4.02 V at the first clock edge after reset, and at fast M0 sees 3.59 V with pb below ground and its gate at vout (switching bench, third attempt). The other corners stay at 3.18 to 3.23 V.
 - The low-voltage yield is not met. Of the 30 mismatch runs of the sequence bench at slow, samples 5, 7, 11, 14 and 19 stop with "timestep too small" between 5.1 and 6.1 ms, near the first peak, while a slow detector transition falls inside one step. The nominal runs complete at every corner. This is the third recorded attempt.
-- The whole `.ci/run` takes 329 CPU-minutes against the 200 that keep CI inside 120 minutes on two cores. The sequence bench alone takes 238, and the switching events now set the CPU.
+- The whole `.ci/run` takes 329 CPU-minutes against the 200 that keep CI inside 120 minutes on two cores. The sequence bench alone takes 238 CPU-minutes, and the switching events now set the CPU.
 - The SC length follows the phase of the vibration against the clock, so two compared peaks at the same code can follow short circuits that differ by up to one clock. At 52 Hz this is a 0.6 to 1.0 % difference in peak, above the 0.5 % static decision budget, by the architecture's analysis. The model carries the quantization, and a prescaler restarted at SC entry is the planned fix.
 - The power sense's offset is being resized against the decision budget, and the model and calibration figures that depend on it come from the run in progress.
 - M2 and M1N are driven from vout, so R(M2) moves with vout (about 1 ohm at fast and 1.7 ohm at slow), and their gates see vout plus the ZVC undershoot at 3.3 V. The lower fixed gate level is not built.
 - M3 turns on after M4's gate is sensed low, not from lx rising.
 - Over 30 mismatch samples of the peak detector at slow_hot, 21 give a pk delay outside 0.2 ms at 1.0 or 2.9 V peaks (peak detector bench, schematic). Auto-zeroing the slope mirror in SC is the planned fix.
-- Outside the sign-off (`make crossings`), the sequence bench at ss, 1.6 V and 0 C with best-case passives stops with "timestep too small" at 16.18 ms, near the second peak. Every block row met at the three crossed corners.
-- The recorded 30-seed zcc_residual run at slow_high and fast, the switch-network leakage per corner, and the model run near 53 Hz at the largest steady peak with the measured early-extraction level are not built.
+- Outside the sign-off (`make crossings` on revision e99ead3), the sequence bench at ss, 1.6 V and 0 C with best-case passives stops with "timestep too small" at 16.18 ms, near the second peak. Every block row met at the three crossed corners.
+- signoff/pending also lists three design runs as not built: the recorded 30-seed zcc_residual run at slow_high and fast, the switch-network leakage per corner, and the model run near 53 Hz at the largest steady peak with the measured early-extraction level.
