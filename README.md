@@ -15,7 +15,7 @@ SSECE is a self-tuning piezoelectric harvesting interface for IHP SG13G2. It tak
    bias_mirror: 100 nA from the bench, scaled copies to every block
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `ip/` on sg13_hv devices, and the top `ip/ssece.spice` holds instances only. The comparator is also drawn (`layout/zc_comparator.py`, picture in `doc/zc_comparator_layout.png`) and every whole-circuit bench simulates its extracted netlist. The controller is `rtl/ssece_ctrl.sv`; in the whole-circuit decks it runs in Icarus through ngspice's d_cosim with bridges that have real edges and output resistance (`ip/ssece_logic.spice`).
+Every analog block is a hand-written SPICE subcircuit in `ip/` on sg13_hv devices, and the top `ip/ssece.spice` holds instances only. The comparator is also drawn (`layout/zc_comparator.py`, picture in `doc/zc_comparator_layout.png`) and every whole-circuit bench simulates its extracted netlist. The controller is `rtl/ssece_ctrl.sv`; in the whole-circuit decks it runs in Icarus through ngspice's d_cosim with bridges that have real edges and output resistance (`ip/ssece_logic.spice`), and `flow/run_flow.sh` takes it through the kit's stock OpenROAD flow. The Python model in `model/` runs the harvester phase by phase with the search in the loop, with every parameter measured at the corner by the model bench, and carries the records too long for ngspice (calibration over 500 periods, the 256-code sweep, a frequency step).
 
 ## Power stage
 
@@ -109,7 +109,14 @@ make test      # measurement-code tests and the logic's Icarus tests
 make layout    # the drawn comparator, build/gds/zc_comparator.gds
 ```
 
-`make sim BENCH=sequence CORNER=slow` runs one bench at one corner, and `make signoff` runs every check of both configurations. `make crossings` runs the shortest bench of every block and of the whole circuit at three crossed corners (mk/crossings.toml), outside the sign-off. `make conditions` regenerates `benches/harvester_conditions.inc` (settled harvester states and drive levels) from the model in `model/` in about two minutes. `make layout-png` redraws the layout picture.
+`make sim BENCH=sequence CORNER=slow` runs one bench at one corner, and `make signoff` runs every check of both configurations. `make flow` takes the logic through the kit's stock OpenROAD flow (`flow/run_flow.sh`, about 6 minutes on 2 cores) and prints the route violations and the slack at the slow and fast corners. `make efficiency-sweep` runs the extraction bench at typ and slow_hot for peaks of 1.0 to 3.0 V (12 runs, three at once, about 27 minutes) and writes `doc/efficiency_sweep.csv`. `make plots` redraws the datasheet pictures under `doc/` and needs matplotlib (`pip install matplotlib`), which nothing else in the project imports. None of these three is part of CI.
+
+The model has a command-line entry for other harvesters and vibration profiles. It takes a parameter file of one corner (the model bench writes `model_parameters.json` into each of its run folders, and `tests/cases/model_params_typ.json` is a hand-typed example), the harvester (k², Q, Cp, short-circuit resonance) and a CSV of drive frequency and amplitude over time, and writes the code and the harvested power per vibration period:
+
+```
+python3 -m model.cli --parameters tests/cases/model_params_typ.json \
+  --profile tests/cases/model_profile_step.csv --out build/profile.csv --k2 0.21 --q 25 --cp 24e-9 --resonance 51
+``` `make crossings` runs the shortest bench of every block and of the whole circuit at three crossed corners (mk/crossings.toml), outside the sign-off. `make conditions` regenerates `benches/harvester_conditions.inc` (settled harvester states and drive levels) from the model in `model/` in about two minutes. `make layout-png` redraws the layout picture.
 
 ## Layout of the tree
 
@@ -119,8 +126,9 @@ make layout    # the drawn comparator, build/gds/zc_comparator.gds
 | layout/ | the comparator's layout script and its picture script |
 | rtl/ | the controller, its co-simulation shell and the power estimate |
 | benches/ | ngspice decks, bench models, the generated harvester conditions, the measurement scripts |
-| model/ | the linear harvester under ideal SSECE switching |
+| model/ | the harvester and interface model, the search, the figures and the command-line entry (`python3 -m model.cli`) |
+| flow/ | the OpenROAD flow script for the logic, its constraints and its figures |
 | signoff/ | the configurations, the locked limits and the pending list |
 | mk/ | make fragments and the crossed-corner configuration, which CI does not run |
 | tests/ | measurement-code tests, the logic's Icarus benches and the planted faults |
-| doc/ | design review table, design failures, layout picture |
+| doc/ | datasheet, design review table, design failures, plots and their script |

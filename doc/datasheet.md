@@ -64,7 +64,7 @@ Each half-cycle runs four phases.
 | extraction (EXT) | off | on | off | off | on | the comparator rises (ZVC) |
 | transfer (TR) | off | off | on | on | off | the comparator falls (ZCC) |
 
-- SC lasts (code + 1) clocks of 32 us, so code 255 (8.19 ms) still ends before the next peak at 56 Hz. SC starts when TR ends and ends on a clock edge, so its length varies by up to one clock.
+- SC starts when TR ends and ends on the rising clock edge number max(code, 1) + 1 after it, so it lasts (code + 1) clocks of 32 us less the phase of the first edge, codes 0 and 1 alike. Code 255 (8.19 ms) still ends before the next peak at 56 Hz. in_sc reaches the counter through a two-flop synchroniser.
 - In OC the peak detector arms when vrec rises through 0.4 V and fires at the peak, or at the early-extraction level (3.05 to 3.25 V) when a code step lifts the peak toward the 3.3 V gate rating.
 - In EXT the piezo is emptied through the nvc, M1 and M1N into the inductor. At ZVC the blanked comparator output turns M2 on and M1N and M4 off ahead of the phase latch.
 - In TR the inductor is emptied into the storage through M3 until the comparator sees the current reach zero.

@@ -21,7 +21,7 @@ The phase latches flipped from TR to SC in one 5 ns step with no input moving, w
 A floating node inside a gate stack shared its charge with the latch input when arm rose, so pk fired at once. Fixed by placing the input that settles first next to ground in every stack.
 
 ## Slow power-sense decisions (power_sense)
-The strobed comparator took 4 to 6 us to decide 1.6 mV because its bias node was charged from 25 nA through large mirror gates. Fixed with shorter mirror gates and a 400 nA tail while strobed (power_sense bench: 0.5 mV decided within 2 us at typ, slow and fast).
+The strobed comparator took 4 to 6 us to decide 1.6 mV because its bias node was charged from 25 nA through large mirror gates. Fixed with shorter mirror gates and a 400 nA tail while strobed (power_sense bench: 0.5 mV decided within 2 us at typ, slow and fast). Since the resize for random offset below, 0.5 mV takes about 5 us at slow and 2 mV about 2 us.
 
 ## Comparator start-up and ZCC accuracy (zc_comparator)
 - A zc pulse at enable at typ and slow, because the second-stage load came on before stage 1 had settled. Fixed with an RC delay on the later stages' bias.
@@ -190,7 +190,9 @@ The sign-off run of this revision before the detector clamp, with the new clock 
 The model's path parameters were first to come from a block run: the nvc, power stage, comparator, power sense and bias around a 24 nF piezo charged to 2.8 V, with pk from the bench and the latches forced into OC. That run stopped with timestep too small at the start of EXT (node pa, vx or the inductor's middle node, 6 ns after the pk edge) or at the ZCC (node vx or M3's gate) in three of the five corners. A 200 ns pk edge, vrec set at the operating point, step limits of 4, 1, 0.5 and 0.2 us, a 1 or 0.1 ohm series resistance in the piezo and the bench harvester in place of the bare capacitor each moved the stop to another corner or another event, and stopping the run as SC starts did not help. The cause is not established. It is the same class of stop as the low-voltage yield runs: an event entered from a long, quiet step. The model bench now takes the residual, the EXT and TR path resistances, R(M2) and the comparator's delay and offset from the first half-cycle of the whole-circuit extraction deck at the corner, and its block runs are the switch network's leakage, the detector bench and three power-sense decks.
 
 ## Power-sense comparator offset far above its budget (model, first attempt)
-The model bench's decision ladder (holds preset 0.25 to 32 mV apart, two strobes with the inputs swapped) on the schematic power sense with the kit's mismatch models gave +12, +6, +6, +24 and -12 mV for seeds 1 to 5 at typ, a sigma of 13.0 mV (16.5 mV at slow_hot), against 1.5 mV in the decision budget. The nominal offset is -0.125 mV. Because a split counts as worse, the offset is a dead band, and at +-3 sigma the search from code 0 never gets past its first steps: calibration_52 is 39.4 % at typ (97.6 % at the nominal offset) and calibration_56 73.3 %. With the same parameters the model passes both rows up to a sigma of 5 mV and fails from 7 mV. The comparator's 5/2 um PMOS pair and 2/1 um NMOS mirror loads in weak inversion were never sized for mismatch. The first attempt is a resize of the pair and loads.
+The model bench's decision ladder (holds preset 0.25 to 32 mV apart, two strobes with the inputs swapped) on the schematic power sense with the kit's mismatch models gave +12, +6, +6, +24 and -12 mV for seeds 1 to 5 at typ, a sigma of 13.0 mV (16.5 mV at slow_hot), against 1.5 mV in the decision budget. The nominal offset is -0.125 mV. Because a split counts as worse, the offset is a dead band, and at +-3 sigma the search from code 0 never gets past its first steps: calibration_52 is 39.4 % at typ (97.6 % at the nominal offset) and calibration_56 73.3 %. With the same parameters the model passes both rows up to a sigma of 5 mV and fails from 7 mV. The comparator's 5/2 um PMOS pair and 2/1 um NMOS mirror loads were never sized for mismatch. The loads sat in weak inversion with a higher gm/I (23.5 /V) than the pair (17.2 /V), so their threshold mismatch counted about 1.4 times at the input.
+- First attempt: pair 20u/4u, loads and second-stage device 2u/16u (near strong inversion, gm_n/gm_p about 0.45), and a 2u/8u gate on out_2 to balance the two load gates on out_1. The power_sense bench then missed up_2_below at typ, slow and fast, and the hold droop reached 1.04 mV at typ and 1.27 mV at slow: with the larger gates the floating tail drifted from 1.1 to 0.46 V over the window and pulled both holds through the pair's gate capacitance.
+- Second attempt: the tail and out_1 are now held at ground between strobes as out_2 already was, and the balancing gate is 2u/12u. With the decision ladder over 20 seeds the offset sigma is 1.36 mV at typ and 1.17 mV at slow, and 1.73, 1.36 and 1.73 mV over 5 seeds at slow_hot, slow_high and fast (schematic; the ladder's 0.5 to 1 mV steps near those offsets make single values coarse). Every power_sense bench figure held at the five corners (droop -0.35 mV at fast against +-1 mV), the decisions at +-2 mV are unchanged, and the typ tracking bench still turns the right way in both cases. At slow a 0.5 mV difference now resolves about 5 us after the strobe, inside the 32 us strobe.
 
 ## Track-line path in the logic flow
 With the two-flop synchroniser the track lines follow the raw in_sc through one gate, so a short SC still closes the tracking hold before the SC ends. The first flow run on that logic gave -6398 ns of slack at both corners: the 2 ns bound on paths from in_sc met the 6.4 us output delay of every output. The track lines drive the power sense's hold switches on their level, so they now carry no output delay, and the path from in_sc to them is held to 100 ns (slack 0.252 ns at slow and 0.092 ns at fast, both on hold paths).
