@@ -1,4 +1,5 @@
 """Model figures at one corner, with the parameters measured at that corner."""
+import math
 import os
 import sys
 from pathlib import Path
@@ -39,12 +40,24 @@ def main():
     for name, value in values.items():
         print(f"# parameter {name}: {value}")
     result = figures(parameters, echo=lambda line: print(f"# {line}"))
-    for name in JUDGED + PROJECT:
+    for name in JUDGED:
         value = result.get(name)
-        if value is None or value != value:
+        if value is None or not math.isfinite(value):
             print(f"model: no value for {name}", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
+
+    # A search that never comes back after the frequency step has no recovery time, which is
+    # a result of the run and not a failure of the bench.
+    for name in PROJECT:
+        value = result.get(name)
+        if value is None:
+            print(f"model: no value for {name}", file=sys.stderr)
+            return 1
+        if math.isfinite(value):
+            print(f"{name} = {value:.6g}")
+        else:
+            print(f"# {name}: not reached within the run")
     for key, name, scale in PARAMETERS:
         print(f"{name} = {values[key] * scale:.6g}")
     return 0

@@ -19,7 +19,7 @@ Serious findings
      - Windows of one or two periods read the immediate effect of a code change (96 to 128 at 52 Hz lowers the next four peaks although the settled peak rises by 11 %), so the search stalls near 55 % of the optimum.
      - high
      - Decisions compare settled peaks only. W = 16 is the default, W of 1, 4 and 8 stay selectable.
-     - Not covered yet: calibration_52 and calibration_56 need the model, which is not built. The window lengths themselves are checked in tests/rtl (tb_search).
+     - model bench, rows calibration_52 and calibration_56 (W = 16 from code 0, periods 451 to 500, at the five corners); the logic bench converges from code 0 to the model table's optimum at 52 to 56 Hz (tests/rtl/tb_model.sv, row logic_bench), and tb_search checks the window lengths.
    * - 2
      - The tracking bench could not show tracking within a transistor run of sensible length.
      - medium
@@ -34,12 +34,12 @@ Serious findings
      - At 56 Hz codes above about 215 leave peaks below the nvc threshold, a peak is skipped, and the search parks at 255.
      - high
      - The logic times the interval between SC entries and a window holding one over 340 clocks is worse.
-     - tests/rtl/tb_skip.sv (340 and 341 clocks, both window positions). The model part is not built yet.
+     - tests/rtl/tb_skip.sv (340 and 341 clocks, both window positions); the model carries skipped peaks (a peak that never arms is not extracted, and the SC-entry interval is timed), and calibration_56 covers the search at 56 Hz.
    * - 5
      - A downward code step lifts the next peaks above 3.0 V (7.5 V for a code_in change from 189 to 0).
      - high
      - The peak detector also fires at an early-extraction level of 3.05 to 3.25 V, set by a bandgap reference.
-     - peak_detector bench, rows early_extraction_level and early_extraction_level_mismatch, and the highest vrec printed by the extraction, sequence and tracking benches.
+     - peak_detector bench, rows early_extraction_level and early_extraction_level_mismatch, the highest vrec printed by the extraction, sequence and tracking benches, and the model bench's 53 Hz case at the measured level (highest_peak_53_measured_v, collapse_53_measured).
    * - 6
      - A minimum HV switch on 2 pF droops about 0.29 V over 308 ms at 70 C, so every decision reads better.
      - high
@@ -49,7 +49,7 @@ Serious findings
      - A static sense error of -1 % holds the search at code 22 for every W.
      - high
      - First step 64, two strobes with swapped inputs per decision (a split counts as worse), 0.5 % static budget.
-     - tests/rtl/tb_swap.sv (a comparator stuck high never makes a window better); power_sense bench (up_1 and up_2 in both orders). Calibration at the sense offset and at 3 sigma needs the model, not built yet.
+     - tests/rtl/tb_swap.sv (a comparator stuck high never makes a window better); power_sense bench (up_1 and up_2 in both orders); rows calibration_52 and calibration_56 at the nominal sense offset and at +-3 sigma of the measured offset (model bench, five seeds per corner). The first sense comparator had a 13 mV offset sigma and failed both rows; it was resized (doc/failures.md).
    * - 8
      - M1's weak pull-up could not turn it off, so M2 stayed off through TR.
      - high
@@ -59,7 +59,7 @@ Serious findings
      - With its gate at vout, M1 conducted in OC at vout = 1.6 V and clamped the peak.
      - high
      - M1's gate follows vrec through 1 Mohm of rhigh in OC (the first circuit used a weak PMOS keeper).
-     - extraction bench at slow and slow_hot. The switch-network leakage run is not built yet.
+     - extraction bench at slow and slow_hot; the model bench's leakage run at every corner (leakage_ns).
    * - 10
      - Latches that start in TR with zc low, or in EXT and TR together, drain the storage.
      - high
@@ -74,12 +74,12 @@ Serious findings
      - 50 mm of off HV width leaks about 1.3 uA from vrec at 70 C, and a wide M3 leaks from the storage for most of every half-cycle.
      - medium
      - Efficiency counted through M3 from peak to peak, M3 at 5 mm for about 45 nA at fast.
-     - extraction bench at fast. The switch-network leakage run is not built yet.
+     - extraction bench at fast; the model bench's leakage run at every corner (leakage_ns, about 58 nS at fast, so 0.16 uA at a 2.8 V peak), which the model carries into the peaks.
    * - 13
      - Swapping the power-sense inputs changed no model figure, so the planted fault could not be caught.
      - medium
      - The model takes the decision sign and offset from a block run with two known levels in both orders.
-     - Not covered yet: the model and the planted faults are not built.
+     - The model bench measures the decision sign and offset on a ladder of preset hold differences in both orders, and the planted fault sense_inputs_swapped (signoff/ssece.toml) must fail calibration_52.
 
 Second review of the plan
 -------------------------
@@ -97,7 +97,7 @@ Four further cases were raised by reading the plan and the specification. Each i
    * - 1
      - A 2.9 V early-extraction level lies inside the allowed steady range. At 53 Hz and code 164 the search drive gives about 2.93 V, extraction then comes before the peak, the following short circuits end early, and the amplitude collapses and restarts.
      - partly fixed
-     - The level now lies between 3.05 V and 3.25 V at the five corners and over 30 mismatch samples at slow_hot (peak_detector bench, rows early_extraction_level and early_extraction_level_mismatch). The model run near 53 Hz with the largest steady peak is not built (signoff/pending).
+     - The level now lies between 3.05 V and 3.25 V at the five corners and over 30 mismatch samples at slow_hot (peak_detector bench, rows early_extraction_level and early_extraction_level_mismatch). The model bench runs 53 Hz at the largest steady peak (3.0 V at the optimum, code held) at each corner's measured level and at 3.05 V, and a search from code 0 at that drive.
    * - 2
      - Nothing in the IP defines the early-extraction level, so a junction or threshold voltage sets it and temperature alone moves it by about 0.6 V.
      - fixed
@@ -109,7 +109,7 @@ Four further cases were raised by reading the plan and the specification. Each i
    * - 4
      - The short circuit starts asynchronously to the clock and ends on an edge, so its length varies by up to one clock between half-cycles, which doubles the random decision error. in_sc also has no synchroniser.
      - still open
-     - The counter samples in_sc with one flop and counts the first edge as clock 1, so every SC lasts between code and code + 1 clocks. The faster clock with a prescaler restarted at SC entry, and the phase variation in the model, are listed in signoff/pending.
+     - in_sc now has a two-flop synchroniser, and the SC ends on edge max(code, 1) + 1. The model carries the SC's phase against the clock exactly and prints the decision error it causes (quantization_error_52_pct, about 1.1 % against the 0.5 % budget); calibration still passes, and the prescaler is listed in signoff/pending (clock-prescaler).
 
 Review of the first circuit
 ---------------------------
@@ -164,9 +164,9 @@ The first circuit was simulated at every corner and the revised plan was read ag
      - The early-extraction window had no margin and no reference.
      - high
      - A PNP bandgap in the peak detector sets a level of 3.05 to 3.25 V.
-     - peak_detector bench, rows early_extraction_level (five corners), early_extraction_level_mismatch (30 samples at slow_hot) and reference_startup. The 53 Hz model case is not built.
+     - peak_detector bench, rows early_extraction_level (five corners), early_extraction_level_mismatch (30 samples at slow_hot) and reference_startup; the model bench's 53 Hz case.
    * - 18
      - The short circuit's length follows the phase of the vibration against the clock, a 0.6 to 1.0 % difference between compared peaks.
      - medium
-     - Goes to the model, which is not built.
-     - Not covered (signoff/pending, clock-prescaler).
+     - The model carries it exactly; the prescaler is not built.
+     - model bench, quantization_error_52_pct at every corner; open in signoff/pending (clock-prescaler).

@@ -105,12 +105,15 @@ XR2T r2n19 ec gnd rhigh w=0.5u l=457.5u
 XQC gnd gnd ec pnpMPA
 
 * OPERATING-POINT CLAMPS
-* p+/n-well diodes to vout on the resistor nodes, reverse biased in operation. Without
-* them the operating point failed at typ or converged only for some netlist orders; with
-* them Newton converges directly at every corner.
-XDCV vref vout dpantenna
-XDCN na vout dpantenna
-XDCR rt vout dpantenna
+* p+/n-well junctions to vout on the resistor nodes, reverse biased in operation. Without
+* them the operating point failed at typ or converged only for some netlist orders. They
+* are the drains of off PMOS (gate, source and well on vout, 10 um long to keep the
+* channel's leakage far below the junction's): the kit's antenna diode, used first, has a
+* 170 kohm series resistance to a nearly uncharged inner node, and transients stopped on
+* that node with timestep too small.
+XMDCV vref vout vout vout sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDCN na vout vout vout sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDCR rt vout vout vout sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * REFERENCE START-UP
 * About 1.5 nA from ib pulls pg down while vref is low. Once vref is up, ND sinks it.

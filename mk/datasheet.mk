@@ -19,4 +19,14 @@ efficiency-sweep: rtl layout
 
 # datasheet pictures under doc/; needs matplotlib, which the rest of the project does not
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --parameters doc/model_parameters_typ.json
+
+# zcc_residual over 30 mismatch samples at slow_high and fast, outside the sign-off
+# (60 whole-circuit runs of about 10 CPU-minutes); the summary lines of signoff sim are the record
+ZCC_OUT := build/zcc_seeds
+
+.PHONY: zcc-seeds
+zcc-seeds: rtl layout
+	signoff sim signoff/ssece.toml extraction --corner slow_high,fast --samples 30 \
+	  --out $(ZCC_OUT) -j $(shell nproc) > $(ZCC_OUT).log 2>&1; status=$$?; \
+	grep -E '^row (zcc_residual|efficiency) ' $(ZCC_OUT).log; exit $$status

@@ -23,28 +23,32 @@ In EXT the piezo is emptied through the nvc, M1 (16 mm PMOS) and M1N (8 mm NMOS)
 
 ## Results
 
-All figures below come from the `.ci/run` of revision 6a465c3 on a clean clone with ../shared beside it (8 cores): SIGNOFF OPEN for ssece with every failure on signoff/pending, SIGNOFF PASS for zc_comparator, 43 minutes and 329 CPU-minutes. The `.ci/run` of e99ead3, which changes only documents and the reasons on signoff/pending, gave the same values.csv (43 minutes, 314 CPU-minutes). The drawn comparator is simulated from its extracted netlist and every other block from its schematic. The run's values.csv and run logs give every figure of the tables below. A dash marks a corner where the row is not set.
+The figures below come from the `.ci/run` of revision a83ab29 on a clean clone with ../shared beside it (8 cores), except where a row names another run. That run ended with three unlisted failures, all on the slow corner's stops in the peak detector's antenna clamp diodes: zvc_chain and gate_stress had no value at slow (the switching run stopped at 0.585 ms), and the low-voltage yield had three stopped samples. The clamps are now the drains of off PMOS (doc/failures.md), and the switching bench at the five corners and the sequence bench at code 0 and 64 were run again on the change (below). The drawn comparator is simulated from its extracted netlist and every other block from its schematic; the model figures come from the model with the parameters that the model bench measured at each corner. A dash marks a corner where the row is not set.
 
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
 | efficiency_typ (%) | >= 75 at typ | 79.2 | | | | |
 | efficiency (%) | >= 70 | 79.2 | 73.2 | 72.5 | 80.5 | 84.2 |
-| zcc_residual (%) | <= 15 | 2.3 | 1.7 | 1.4 | 3.7 | 2.2 |
+| zcc_residual (%) | <= 15 | 2.3 | 1.7 | 1.3 | 3.7 | 2.2 |
 | offset_sigma (mV), extracted | <= 4, 30 samples at slow | | 1.87 | | | |
 | sequence_typ, sequence (code 0, 64) | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | sc_duration (clocks), code 32 | <= 1 | 0.38 | 0.32 | 0.12 | 0.40 | 0.90 |
-| low_voltage_yield | 1 in 30 of 30 samples at slow | | fails: samples 5, 7, 11, 14 and 19 stop between 5.1 and 6.1 ms, near the first peak | | | |
+| low_voltage_yield | 1 in 30 of 30 samples at slow | | fails: samples 4, 7 and 28 stop (see below) | | | |
 | tracking (case 1, 2) | 1 | 1, 1 (160 and 208) | | | | |
-| controller_power (uW) | <= 2 at typ | 1.04 (0.86 analog, 0.18 logic) | | | | |
-| calibration_52, calibration_56, sece_gain_52, model_agreement | model rows | not built | | | | |
-| logic_bench, flow_violations, slack_slow, slack_fast | logic rows | not built | | | | |
+| controller_power (uW) | <= 2 at typ | 1.06 | | | | |
+| calibration_52 (%), model | >= 90 | 97.6 | 98.5 | 97.4 | 97.5 | 98.6 |
+| calibration_56 (%), model | >= 90 | 99.99 | 99.96 | 99.99 | 99.99 | 99.96 |
+| sece_gain_52, model (stretch) | >= 1.3 | 2.60 | 2.66 | 2.56 | 2.67 | 2.58 |
+| model_agreement (%), energy per cycle at code 64 | <= 10 at typ | 0.90 | | | | |
+| logic_bench (failures) | 0 | 0 | | | | |
+| flow_violations, slack_slow (ns), slack_fast (ns) | 0, >= 0, >= 0 | 0, 0.252, 0.092 | | | | |
 
 Rows of the project's own configuration:
 
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
-| gate_stress (V), every sg13_hv device | <= 3.3 | 3.23 | 3.20 | 3.18 | 4.02 | 3.59 |
-| zvc_chain (ns), ZVC to M2 on and M1N, M4 off | <= 40 | 28.9 | 26.5 | 29.1 | 31.6 | 30.6 |
+| gate_stress (V), every sg13_hv device, with the PMOS clamps | <= 3.3 | 3.20 | 3.24 | 3.21 | 4.01 | 3.59 |
+| zvc_chain (ns), ZVC to M2 on and M1N, M4 off, with the PMOS clamps | <= 40 | 29.0 | 26.4 | 29.0 | 31.9 | 31.0 |
 | startup (forced EXT, forced TR, code 64) | 1 | 1, 1 | 1, 1 | - | - | - |
 | startup_current (mA) | <= 10 | 0.0004, 0.50 | 0.0005, 0.43 | - | - | - |
 | zvc_delay (ns), comparator alone, extracted | <= 20 | 12.1 | 14.7 | 14.5 | 14.5 | 17.1 |
@@ -55,10 +59,10 @@ Rows of the project's own configuration:
 | pk_hold, pk_reset | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | peak_detector_power (nW) | <= 400 at typ | 349 | - | - | - | - |
 | reference_startup (ms) | <= 1 | 0.25 | 0.33 | 0.30 | 0.31 | 0.19 |
-| hold_droop (mV) at fast | -1 to 1 | - | - | - | - | -0.23 |
+| hold_droop (mV) at fast, tracking and preset holds | -1 to 1 | - | - | - | - | -0.23, -0.35 |
 | bias_copies (%) | -10 to 10 | 2.5 | 0.5 | 0.8 | 3.8 | 3.9 |
 
-The gate stress is the worst |Vgs| or |Vgd| over every sg13_hv device, read at the device terminals. The worst devices are M1 (typ), M1's pull-down (slow, slow_hot), the stacked PMOS of the s0 set gate at the first clock edge after reset (slow_high) and M0 with pb below ground (fast). M3's drain junction is forward-biased by 1.18 V at slow and slow_hot between M4 off and M3 on, and the nvc's NMOS by about 0.5 V elsewhere.
+The gate_stress and zvc_chain rows come from the switching bench on the PMOS clamps (`signoff sim` of the working tree after a83ab29, one run a corner). The gate stress is the worst |Vgs| or |Vgd| over every sg13_hv device, read at the device terminals. The worst devices are the stacked PMOS of the s0 set gate at the first clock edge after reset (slow_high) and M0 with pb below ground (fast), and the other corners stay below 3.3 V. M3's drain junction is forward-biased by 1.18 V at slow and slow_hot between M4 off and M3 on, and the nvc's NMOS by about 0.5 V elsewhere.
 
 The zc_comparator configuration (kind analog) passes DRC with zero errors, LVS, extraction and its offset_sigma row (1.87 mV on the extracted layout), and catches both planted faults (SIGNOFF PASS in the same `.ci/run`, 14 CPU-minutes).
 
@@ -76,26 +80,52 @@ Where the energy goes, as shares of the piezo energy at the peak (extraction ben
 
 The balance closes the table. It holds M3's leakage over the half-cycle, and it goes negative where M3's well diode carries part of the transfer during the dead times, which the efficiency (energy through M3's channel) does not count. The residual on Cp is measured at the end of TR, after the nvc has drained it into the held vrec.
 
-Tracking case 1 ends at code 160 and case 2 at 208 (holds 0.372 V newer against 0.333 V older, and 0.309 V against 0.466 V). Other figures of the same runs: the residual on Cp is 0.41 V (fast) to 0.56 V (slow_high), the inductor peaks near 26.5 mA, the highest vrec is 2.79 V, and the early-extraction reference draws most of the peak detector's 349 nW. The logic synthesizes to 422 kit cells and draws about 181 nW at typ (`rtl/logic_power.sh`, from the first circuit's notes, not rerun).
+Tracking case 1 ends at code 160 and case 2 at 208 (holds 0.372 V newer against 0.333 V older, and 0.309 V against 0.466 V). Other figures of the same runs: the residual on Cp is 0.41 V (fast) to 0.56 V (slow_high), the inductor peaks near 26.5 mA, the highest vrec is 2.79 V, and the early-extraction reference draws most of the peak detector's 349 nW. The controller power is 0.86 uW analog and 0.20 uW logic; the logic synthesizes to 474 kit cells (`rtl/logic_power.sh`), twice the 100 nW of the plan's budget, mostly the clock pins of its 68 flops.
+
+The model bench measures the model's parameters at each corner and then runs the model (`benches/model_bench.py`). The power path's parameters come from the first half-cycle of the whole-circuit extraction deck at the corner, run to 10 ms: the residual on Cp at the ZVC, the EXT and TR path resistances that give the same energies, R(M2) and the comparator's delay and offset as seen through the phase latches. Block runs give the rest: the switch network's leakage from vrec at 2.8 V in OC, the detector bench's early-extraction level and pk delay, and three power-sense decks (the divider ratio and the droop of both holds over a 308 ms window, the decision on a ladder of preset hold differences in both orders at the nominal corner and over five mismatch seeds, and the input noise from .noise, an estimate). The calibration rows take the worst of the nominal sense offset and +-3 sigma.
+
+| figure (model bench) | typ | slow | slow_hot | slow_high | fast |
+|---|---|---|---|---|---|
+| optimum code at 52 Hz, 56 Hz | 185, 108 | 185, 108 | 185, 107 | 185, 108 | 185, 108 |
+| code after 500 periods from code 0, 52 Hz | 177 | 184 | 176 | 177 | 180 |
+| decision error from the SC's clock quantization (% of the divided peak, budget 0.5) | 1.07 | 1.26 | 1.05 | 1.21 | 1.07 |
+| dither at convergence (codes, % of power) | 3, 3.0 | 3, 0.2 | 3, 3.2 | 3, 3.1 | 4, 2.4 |
+| 53 Hz at a 3.0 V steady peak: highest pk (V), collapse | 3.02, no | 3.02, no | 3.02, no | 3.02, no | 3.02, no |
+| 52 to 56 Hz step: periods back within 90 % | 16,466 | 16,508 | 16,477 | 16,466 | 16,524 |
+| energy per cycle, code 64, 52 Hz (nJ) | 144.4 | 134.1 | 132.0 | 144.9 | 148.0 |
+| residual at the ZVC (V) | 0.70 | 0.76 | 0.73 | 0.75 | 0.62 |
+| EXT, TR path resistance besides the inductor (ohm) | 4.7, 2.4 | 6.3, 4.5 | 6.8, 5.4 | 4.8, 1.9 | 4.4, 1.7 |
+| R(M2) (ohm) | 1.39 | 2.28 | 2.95 | 1.12 | 1.25 |
+| comparator and latch delay (ns), offset (mV) | 26.9, -1.22 | 21.2, -1.14 | 23.0, -1.37 | 31.8, -1.57 | 32.5, -1.26 |
+| OC leakage from vrec (nS) | 1.1 | 21.0 | 4.3 | 0.26 | 57.9 |
+| sense offset, nominal and sigma over 5 seeds (mV) | 0.13, 1.52 | 0.13, 1.36 | 0.13, 1.73 | 0.13, 1.36 | -0.13, 1.73 |
+| sense noise per strobe (uV rms, .noise estimate) | 10.1 | 10.1 | 12.3 | 8.6 | 10.6 |
+
+The frequency step takes that long because the step lands inside the 1024-window hold, which the search serves out before it searches again (about 1,000 windows of 16 periods). The agreement bench runs the whole extraction deck at typ, and the model's energy per cycle at the same point (144.4 nJ) is 0.9 % below the transistors' (145.7 nJ); the path resistances are fitted on the first half-cycle of that same run, so the agreement checks the harvester's response and the second half-cycle rather than an independent path model. The leakage at slow comes from a 200 us run after the operating point and is higher than at slow_hot, which we have not explained. The datasheet is `doc/datasheet.md`.
 
 Outside the sign-off, `make crossings` ran the shortest bench of every block and of the whole circuit at three crossed corners (ff at 1.6 V and 70 C with bcs passives, ss at 1.6 V and 0 C with bcs passives, ff at 3.3 V and 70 C with wcs passives) on revision e99ead3. Every block row met there, and the switching bench ran through at all three (ZVC chain 25.3 to 30.4 ns, gate stress 3.23 to 3.59 V). The sequence bench ran through at the two ff crossings and stopped with timestep too small at 16.18 ms at ss with bcs passives (doc/failures.md, signoff/pending).
 
 ## CPU
 
-CPU seconds of the runs of each bench in the `.ci/run` of revision 6a465c3, read as the wall time of each run folder. Every ngspice run is single-threaded and the run used 7.7 of the 8 cores on average, so these are close to CPU time. The whole `.ci/run` took 329 CPU-minutes against the 200 it should stay within (signoff/pending, ci-cpu_budget), so on a 2-core machine it would not finish inside CI's 120 minutes.
+CPU seconds of the runs of each bench in the `.ci/run` of revision a83ab29, read as the wall time of each run folder. Every ngspice run is single-threaded, so these are close to CPU time; the flow runs on two threads. The whole `.ci/run` took 338 CPU-minutes (20,187 s user and 137 s system by /usr/bin/time) and 55.5 minutes on 8 cores, against the 200 CPU-minutes it should stay within (signoff/pending, ci-cpu_budget), so on a 2-core machine it would not finish inside CI's 120 minutes.
 
 | bench | runs in the sign-off | CPU per run (s) | sign-off total (CPU-min) |
 |---|---|---|---|
-| extraction (29.4 ms) | 5 | 565 to 597 | 48 |
-| sequence (15 to 17 ms, nominal, start-up and 30 mismatch runs) | 49 | 82 (stopped) to 358 | 238 |
-| switching | 5 | 117 to 135 | 10 |
-| tracking | 2 | about 195 | 6 |
-| controller_power (29.4 ms) | 1 | about 445 | 7 |
-| comparator_offset (30 samples at slow, extracted) | 30 | 16 to 34 | 11 |
-| comparator_timing, peak_detector (with 30 samples), peak_detector_startup, power_sense, bias_mirror | 51 | 1 to 21 | 9 |
+| extraction (29.4 ms) | 5 | 493 to 540 | 43 |
+| sequence (15 to 17 ms, nominal, start-up and 30 mismatch runs) | 49 | 43 (stopped) to 264 | 182 |
+| switching | 5 | 29 (stopped) to 99 | 7 |
+| tracking | 2 | 120 to 127 | 4 |
+| controller_power (29.4 ms) | 1 | 297 | 5 |
+| model (10 ms of the extraction deck, block runs, the model) | 5 | 310 to 347 | 27 |
+| agreement (29.4 ms of the extraction deck, block runs, the model at typ) | 1 | 576 | 10 |
+| logic (Icarus) | 1 | 12 | 0.2 |
+| flow (OpenROAD, two threads) | 1 | 153 wall, about 500 CPU | 8 |
+| comparator_offset (30 samples at slow, extracted) | 30 | 14 to 34 | 13 |
+| comparator_timing, peak_detector (with 30 samples), peak_detector_startup, power_sense, bias_mirror | 51 | 0 to 18 | 8 |
+| faults: sense_inputs_swapped (model at five corners) and step_never_halves (logic) | | | about 27 |
 | signoff/zc_comparator.toml (DRC, LVS, extraction, offset_sigma, two faults) | | | 14 |
 
-The bench clock has tanh edges and one breakpoint after each rising edge, which took the sign-off from 510 to about 235 CPU-minutes with a 10 us step limit. The decks now hold the step to 4 us, which brought it back to 329 (that run also has the slope clamp, doc/failures.md). Switching events now set the CPU: each phase-latch flip with its decode and drivers takes 600 to 1,200 time points.
+The model's own CPU is about 22 s a corner (`model/figures.py`: the 256-code sweeps at 52, 53 and 56 Hz, three 500-period searches a frequency, the 53 Hz case and the 17,000-period frequency step); the rest of the model bench is the 10 ms extraction run and the block runs (about 2.5 minutes of power-sense ladders over five seeds). The bench clock has tanh edges and one breakpoint after each rising edge, and the decks hold the step to 4 us. Switching events set the CPU: each phase-latch flip with its decode and drivers takes 600 to 1,200 time points.
 
 Every row that is not met is on `signoff/pending` with its reason, and `doc/failures.md` keeps the design failures and each attempt at a missed limit.
 

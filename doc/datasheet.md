@@ -73,31 +73,32 @@ The search compares settled peaks. In the last OC of a window one sample-hold of
 
 ## Results
 
-The figures below come from the `.ci/run` of revision 6a465c3 on a clean clone (SIGNOFF OPEN for ssece with every failure on signoff/pending, 43 minutes and 329 CPU-minutes on 8 cores), as quoted in the README. Whole-circuit rows come from transistors with schematic blocks and the extracted comparator, comparator rows from the extracted comparator alone, and block rows from the block's schematic. The model, agreement, logic and flow rows come from a run that is being made now, and their figures are kept in the README.
+The figures below come from the `.ci/run` of revision a83ab29 on a clean clone, as quoted in the README, except the gate_stress and zvc_chain rows, which come from the switching bench on the detector's PMOS clamps (README, Results). Whole-circuit rows come from transistors with schematic blocks and the extracted comparator, comparator rows from the extracted comparator alone, block rows from the block's schematic, and model rows from the model with the parameters that the model bench measured at each corner.
 
 | row | limit | typ | slow | slow_hot | slow_high | fast | source |
 |---|---|---|---|---|---|---|---|
 | efficiency_typ (%) | >= 75 at typ | 79.2 | | | | | whole circuit, extracted comparator |
 | efficiency (%) | >= 70 | 79.2 | 73.2 | 72.5 | 80.5 | 84.2 | whole circuit, extracted comparator |
-| zcc_residual (%) | <= 15 | 2.3 | 1.7 | 1.4 | 3.7 | 2.2 | whole circuit, extracted comparator |
+| zcc_residual (%) | <= 15 | 2.3 | 1.7 | 1.3 | 3.7 | 2.2 | whole circuit, extracted comparator |
 | offset_sigma (mV), 30 samples | <= 4 at slow | | 1.87 | | | | comparator, extracted |
 | sequence_typ, sequence (code 0, 64) | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | whole circuit, extracted comparator |
 | sc_duration (clocks), code 32 | <= 1 | 0.38 | 0.32 | 0.12 | 0.40 | 0.90 | whole circuit, extracted comparator |
-| low_voltage_yield, 30 samples | 1 at slow | | not met, 5 runs stop | | | | whole circuit, extracted comparator |
+| low_voltage_yield, 30 samples | 1 at slow | | not met, 3 runs stop | | | | whole circuit, extracted comparator |
 | tracking (case 1, 2) | 1 | 1, 1 | | | | | whole circuit, extracted comparator |
-| controller_power (uW) | <= 2 at typ | 1.04 | | | | | transistors (0.86 analog) and synthesized netlist (0.18 logic) |
-| calibration_52, calibration_56 (%) | >= 90 | see README, Results | | | | | model |
-| sece_gain_52 | >= 1.3, stretch | see README, Results | | | | | model |
-| model_agreement (%) | <= 10 at typ | see README, Results | | | | | model against whole circuit |
-| logic_bench (failures) | 0 | see README, Results | | | | | Icarus, RTL |
-| flow_violations, slack_slow, slack_fast | 0, >= 0 ns, >= 0 ns | see README, Results | | | | | OpenROAD flow |
+| controller_power (uW) | <= 2 at typ | 1.06 | | | | | transistors (0.86 analog) and synthesized netlist (0.20 logic) |
+| calibration_52 (%) | >= 90 | 97.6 | 98.5 | 97.4 | 97.5 | 98.6 | model |
+| calibration_56 (%) | >= 90 | 99.99 | 99.96 | 99.99 | 99.99 | 99.96 | model |
+| sece_gain_52 | >= 1.3, stretch | 2.60 | 2.66 | 2.56 | 2.67 | 2.58 | model |
+| model_agreement (%) | <= 10 at typ | 0.90 | | | | | model against whole circuit |
+| logic_bench (failures) | 0 | 0 | | | | | Icarus, RTL |
+| flow_violations, slack_slow, slack_fast | 0, >= 0 ns, >= 0 ns | 0, 0.252 ns, 0.092 ns | | | | | OpenROAD flow, 5 % derate |
 
 Rows of the project's own configuration, from the same run:
 
 | row | limit | typ | slow | slow_hot | slow_high | fast | source |
 |---|---|---|---|---|---|---|---|
-| gate_stress (V) | <= 3.3 | 3.23 | 3.20 | 3.18 | 4.02 | 3.59 | switching bench, every sg13_hv device |
-| zvc_chain (ns) | <= 40 | 28.9 | 26.5 | 29.1 | 31.6 | 30.6 | switching bench |
+| gate_stress (V) | <= 3.3 | 3.20 | 3.24 | 3.21 | 4.01 | 3.59 | switching bench, every sg13_hv device |
+| zvc_chain (ns) | <= 40 | 29.0 | 26.4 | 29.0 | 31.9 | 31.0 | switching bench |
 | startup (forced EXT, forced TR) | 1 | 1, 1 | 1, 1 | | | | sequence bench |
 | startup_current (mA) | <= 10 | 0.0004, 0.50 | 0.0005, 0.43 | | | | sequence bench |
 | zvc_delay (ns) | <= 20 | 12.1 | 14.7 | 14.5 | 14.5 | 17.1 | comparator, extracted |
@@ -108,10 +109,10 @@ Rows of the project's own configuration, from the same run:
 | pk_hold, pk_reset | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | peak detector, schematic |
 | peak_detector_power (nW) | <= 400 at typ | 349 | | | | | peak detector, schematic |
 | reference_startup (ms) | <= 1 | 0.25 | 0.33 | 0.30 | 0.31 | 0.19 | peak detector, schematic |
-| hold_droop (mV) | -1 to 1 at fast | | | | | -0.23 | power sense, schematic |
+| hold_droop (mV) | -1 to 1 at fast | | | | | -0.23, -0.35 | power sense, schematic |
 | bias_copies (%) | -10 to 10 | 2.5 | 0.5 | 0.8 | 3.8 | 3.9 | bias mirror, schematic |
 
-The drawn comparator passes DRC with zero errors and LVS in its own configuration (signoff/zc_comparator.toml, SIGNOFF PASS in the same `.ci/run`, 14 CPU-minutes). The gate stress and low-voltage yield rows are not met, and both are described under Known limits. The logic synthesizes to 422 kit cells and draws about 181 nW at typ by `rtl/logic_power.sh`, an older estimate that the README marks as not rerun.
+The drawn comparator passes DRC with zero errors and LVS in its own configuration (signoff/zc_comparator.toml, SIGNOFF PASS in the same `.ci/run`, 14 CPU-minutes). The gate stress and low-voltage yield rows are not met, and both are described under Known limits. The logic synthesizes to 474 kit cells and draws 0.20 uW at typ by `rtl/logic_power.sh`; through the stock OpenROAD flow it is 623 cells on a 185 um square die, routed with no violation (the chip-level density rules are left to the top, which fills the die).
 
 ## Efficiency against peak voltage
 
@@ -154,15 +155,15 @@ The sweep's shares at 2.8 V (revision 78d0039) match the table within 0.1 point 
 
 ## Search and harvested power (model)
 
-The Python model in `model/` solves the linear harvester phase by phase with the measured block parameters, including early extraction, skipped peaks and the clock quantization of SC. The plots below are made by `make plots` (`doc/plots.py`, 7.7 CPU seconds) with the model of revision 3203237 and the parameter fixture `tests/cases/model_params_typ.json`, a typ parameter set kept for the model's tests, not from the block runs of a sign-off. The figures of the model rows at each corner are in the README. Every plot title names its parameter file.
+The Python model in `model/` solves the linear harvester phase by phase with the measured block parameters, including early extraction, skipped peaks and the clock quantization of SC. The plots below are made by `make plots` (`doc/plots.py`, about 7 CPU seconds) with `doc/model_parameters_typ.json`, the parameter file that the model bench wrote at typ in the `.ci/run` of a83ab29 (copied from its run folder). Every plot title names its parameter file.
 
 ![Harvested power against code, model](model_power_code.png)
 
-With these parameters and the search drive (1.462 V, which settles at 2.8 V at the ideal 52 Hz optimum), the settled power at 52 Hz rises from 2.92 uW at code 0 to 7.31 uW at code 186, 2.5 times plain SECE. At 56 Hz the optimum is code 108 with 5.91 uW against 4.02 uW at code 0. Past the optimum at 56 Hz the settled peak falls steadily, and near code 204 it reaches the 0.4 V arming level and the power goes to zero. From code 221 on, the settled orbit skips every other lobe and extracts once per period (about 3.0 V from code 223), and between 210 and 220 the model settles on one orbit or the other. The search judges a window with a skipped peak as worse.
+With these parameters and the search drive (1.462 V, which settles at 2.8 V at the ideal 52 Hz optimum), the settled power at 52 Hz rises from 2.81 uW at code 0 to 7.50 uW at code 185, 2.7 times plain SECE. At 56 Hz the optimum is code 108 with 6.05 uW against 3.99 uW at code 0. Past the optimum at 56 Hz the settled peak falls steadily until it no longer reaches the 0.4 V arming level and the power goes to zero. From about code 222 on, the settled orbit skips every other lobe and extracts once per period, and near code 213 and 221 the model settles on one orbit or the other. The search judges a window with a skipped peak as worse.
 
 ![Calibration from code 0 at 52 Hz, model](model_calibration.png)
 
-From code 0 at 52 Hz with the nominal sense offset, the power of the model's search first stays above 90 % of the sweep optimum for a whole window (16 periods) from period 109. It first holds at code 184, at SC entry 672, and periods 451 to 500 give 99.9 % of the optimum. The calibration rows of the sign-off take the worst of the nominal offset and ±3 sigma at each corner, and their figures are in the README.
+From code 0 at 52 Hz with the nominal sense offset, the search is past code 150 within about 70 periods, holds at code 177, and periods 451 to 500 give 97.6 % of the optimum. The calibration rows take the worst of the nominal offset and +-3 sigma at each corner (97.4 to 98.6 % at 52 Hz and 99.96 to 99.99 % at 56 Hz).
 
 ## Layout
 
@@ -172,15 +173,16 @@ The ZVC/ZCC comparator is the drawn block (`layout/zc_comparator.py`, `make layo
 
 ## Known limits
 
-The items below are open on signoff/pending, apart from the power-sense offset, which is being resized now.
+The items below are open on signoff/pending.
 
-- Gate stress is above the 3.3 V rating at two corners. At slow_high the stacked PMOS of the s0 set gate sees 4.02 V at the first clock edge after reset, and at fast M0 sees 3.59 V with pb below ground and its gate at vout (switching bench, third attempt). The other corners stay at 3.18 to 3.23 V.
-- The low-voltage yield is not met. Of the 30 mismatch runs of the sequence bench at slow, samples 5, 7, 11, 14 and 19 stop with "timestep too small" between 5.1 and 6.1 ms, near the first peak, while a slow detector transition falls inside one step. The nominal runs complete at every corner. This is the third recorded attempt.
-- The whole `.ci/run` takes 329 CPU-minutes against the 200 that keep CI inside 120 minutes on two cores. The sequence bench alone takes 238 CPU-minutes, and the switching events now set the CPU.
-- The SC length follows the phase of the vibration against the clock, so two compared peaks at the same code can follow short circuits that differ by up to one clock. At 52 Hz this is a 0.6 to 1.0 % difference in peak, above the 0.5 % static decision budget, by the architecture's analysis. The model carries the quantization, and a prescaler restarted at SC entry is the planned fix.
-- The power sense's offset is being resized against the decision budget, and the model and calibration figures that depend on it come from the run in progress.
+- Gate stress is above the 3.3 V rating at two corners. At slow_high the stacked PMOS of the s0 set gate sees 4.01 V at the first clock edge after reset, and at fast M0 sees 3.59 V with pb below ground and its gate at vout (switching bench, third attempt). The other corners stay at 3.20 to 3.24 V.
+- The low-voltage yield is not met. In the `.ci/run` of a83ab29, 3 of the 30 mismatch runs of the sequence bench at slow stopped with "timestep too small" (samples 4, 7 and 28). With the detector's clamps made PMOS drains, samples 4 and 7 run through and sample 28 stops at 14.98 ms in the bandgap's PNP. The nominal runs complete at every corner. This is the third recorded attempt.
+- The whole `.ci/run` takes more CPU than the 200 minutes that keep CI inside 120 minutes on two cores (README, CPU). The sequence bench alone takes about 180 CPU-minutes, and the switching events set the CPU.
+- The SC length follows the phase of the vibration against the clock, so two compared peaks at the same code can follow short circuits that differ by up to one clock. The model gives a decision error of 1.05 to 1.26 % of the divided peak at the 52 Hz optimum, above the 0.5 % static budget. Calibration still reaches 97 % of the optimum, and a prescaler restarted at SC entry is the planned fix.
+- The power sense's random offset is 1.36 to 1.73 mV sigma over five seeds (model bench), against a 1.5 mV budget, after its resize from 13 mV (doc/failures.md).
+- A step of the vibration frequency from 52 to 56 Hz lands inside the 1024-window hold, so the model takes about 16,500 periods to come back within 90 % of the new optimum.
 - M2 and M1N are driven from vout, so R(M2) moves with vout (about 1 ohm at fast and 1.7 ohm at slow), and their gates see vout plus the ZVC undershoot at 3.3 V. The lower fixed gate level is not built.
 - M3 turns on after M4's gate is sensed low, not from lx rising.
 - Over 30 mismatch samples of the peak detector at slow_hot, 21 give a pk delay outside 0.2 ms at 1.0 or 2.9 V peaks (peak detector bench, schematic). Auto-zeroing the slope mirror in SC is the planned fix.
 - Outside the sign-off (`make crossings` on revision e99ead3), the sequence bench at ss, 1.6 V and 0 C with best-case passives stops with "timestep too small" at 16.18 ms, near the second peak. Every block row met at the three crossed corners.
-- signoff/pending also lists three design runs as not built: the recorded 30-seed zcc_residual run at slow_high and fast, the switch-network leakage per corner, and the model run near 53 Hz at the largest steady peak with the measured early-extraction level.
+- The 30-seed zcc_residual record at slow_high and fast (`make zcc-seeds`) has not been run.

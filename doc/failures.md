@@ -196,3 +196,6 @@ The model bench's decision ladder (holds preset 0.25 to 32 mV apart, two strobes
 
 ## Track-line path in the logic flow
 With the two-flop synchroniser the track lines follow the raw in_sc through one gate, so a short SC still closes the tracking hold before the SC ends. The first flow run on that logic gave -6398 ns of slack at both corners: the 2 ns bound on paths from in_sc met the 6.4 us output delay of every output. The track lines drive the power sense's hold switches on their level, so they now carry no output delay, and the path from in_sc to them is held to 100 ns (slack 0.252 ns at slow and 0.092 ns at fast, both on hold paths).
+
+## Stops in the detector's antenna clamp diodes
+The `.ci/run` of revision a83ab29 (the two-flop synchroniser and the resized power sense) stopped the switching bench at slow at 0.585 ms and mismatch samples 4 and 7 of the sequence bench with timestep too small on the inner node of the kit's antenna diode that clamps the detector's reference node vref to vout (sample 28 stopped on the inductor's middle node). That diode model has a 170 kohm series resistance to an inner node that carries almost no charge, and so did the two clamps beside it. The three clamps are now the drains of off 0.3/10 um PMOS with gate, source and well on vout, the same p+/n-well junction in the transistor model. With them the switching bench runs through at the five corners (zvc_chain 26.4 to 31.9 ns, gate stress 3.20 to 3.24 V at typ, slow and slow_hot), the detector bench gives the same early-extraction level (3.128 to 3.210 V) and the same typ power (349 nW), the reference still starts within 0.33 ms, samples 4 and 7 run through, and sample 28 now stops at 14.98 ms on the bandgap's PNP. The cause of that stop is not established.
