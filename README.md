@@ -23,7 +23,7 @@ In EXT the piezo is emptied through the nvc, M1 (16 mm PMOS) and M1N (8 mm NMOS)
 
 ## Results
 
-The figures below come from the `.ci/run` of revision a83ab29 on a clean clone with ../shared beside it (8 cores), except where a row names another run. That run ended with three unlisted failures, all on the slow corner's stops in the peak detector's antenna clamp diodes: zvc_chain and gate_stress had no value at slow (the switching run stopped at 0.585 ms), and the low-voltage yield had three stopped samples. The clamps are now the drains of off PMOS (doc/failures.md), and the switching bench at the five corners and the sequence bench at code 0 and 64 were run again on the change (below). The drawn comparator is simulated from its extracted netlist and every other block from its schematic; the model figures come from the model with the parameters that the model bench measured at each corner. A dash marks a corner where the row is not set.
+The figures below come from the `.ci/run` of revision 2cdff1f on a clean clone with an empty HOME and ../shared beside it (8 cores): exit 0, make test 191 passed, SIGNOFF OPEN for ssece (30 of 32 spec items, both failures on signoff/pending, both planted faults caught) and SIGNOFF PASS for zc_comparator, 58.9 minutes and 383 CPU-minutes. The model figures come from the model with the parameters that the model bench measured at each corner in that run. The tables of the model bench and of the CPU below come from the `.ci/run` of the revision before it, a83ab29, whose model bench gave the same calibration and agreement figures to within 0.01 point and the same gain to within 0.003. In that earlier run the detector's antenna clamp diodes stopped the switching bench at slow (zvc_chain and gate_stress had no value there) and the swapped-sense fault was not judged; both are fixed in 2cdff1f (doc/failures.md). The drawn comparator is simulated from its extracted netlist and every other block from its schematic. A dash marks a corner where the row is not set.
 
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The figures below come from the `.ci/run` of revision a83ab29 on a clean clone w
 | offset_sigma (mV), extracted | <= 4, 30 samples at slow | | 1.87 | | | |
 | sequence_typ, sequence (code 0, 64) | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | sc_duration (clocks), code 32 | <= 1 | 0.38 | 0.32 | 0.12 | 0.40 | 0.90 |
-| low_voltage_yield | 1 in 30 of 30 samples at slow | | fails: samples 4, 7 and 28 stop (see below) | | | |
+| low_voltage_yield | 1 in 30 of 30 samples at slow | | fails: samples 5, 9, 16, 21, 27, 28 and 30 stop in the bandgap's PNP | | | |
 | tracking (case 1, 2) | 1 | 1, 1 (160 and 208) | | | | |
 | controller_power (uW) | <= 2 at typ | 1.06 | | | | |
 | calibration_52 (%), model | >= 90 | 97.6 | 98.5 | 97.4 | 97.5 | 98.6 |
@@ -43,17 +43,19 @@ The figures below come from the `.ci/run` of revision a83ab29 on a clean clone w
 | logic_bench (failures) | 0 | 0 | | | | |
 | flow_violations, slack_slow (ns), slack_fast (ns) | 0, >= 0, >= 0 | 0, 0.252, 0.092 | | | | |
 
+The flow's violation count is the detailed router's last count plus the items of the kit's KLayout deck run with its density rules off (`flow/run_flow.sh`): the stock `make drc` finds 15 items, all of them global or window density of Activ, GatPoly and the metals, which judge a whole chip and not a 185 um block that gets its fill at the top. The slack is the lower of setup and hold with one Liberty corner loaded at a time, on the routed netlist with its SPEF, with a 5 % derate; the track lines, which follow in_sc through one gate, carry no output delay and are held to 100 ns from in_sc.
+
 Rows of the project's own configuration:
 
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
-| gate_stress (V), every sg13_hv device, with the PMOS clamps | <= 3.3 | 3.20 | 3.24 | 3.21 | 4.01 | 3.59 |
-| zvc_chain (ns), ZVC to M2 on and M1N, M4 off, with the PMOS clamps | <= 40 | 29.0 | 26.4 | 29.0 | 31.9 | 31.0 |
+| gate_stress (V), every sg13_hv device | <= 3.3 | 3.20 | 3.24 | 3.21 | 4.01 | 3.59 |
+| zvc_chain (ns), ZVC to M2 on and M1N, M4 off | <= 40 | 29.0 | 26.4 | 29.0 | 31.9 | 31.0 |
 | startup (forced EXT, forced TR, code 64) | 1 | 1, 1 | 1, 1 | - | - | - |
 | startup_current (mA) | <= 10 | 0.0004, 0.50 | 0.0005, 0.43 | - | - | - |
 | zvc_delay (ns), comparator alone, extracted | <= 20 | 12.1 | 14.7 | 14.5 | 14.5 | 17.1 |
 | zcc_error (mV), extracted | -2 to 2 | 0.56 | 0.35 | 0.28 | 0.91 | 0.48 |
-| early_extraction_level (V) | 3.05 to 3.25 | 3.170 | 3.128 | 3.129 | 3.167 | 3.209 |
+| early_extraction_level (V) | 3.05 to 3.25 | 3.170 | 3.129 | 3.129 | 3.168 | 3.210 |
 | early_extraction_level_mismatch (V), 30 samples | 3.05 to 3.25 | - | - | 3.111 to 3.149 | - | - |
 | pk_delay (ms), 2.9 V and 1.0 V peaks | <= 0.2 | 0.163 | 0.155 | 0.190 | 0.163 | 0.172 |
 | pk_hold, pk_reset | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
@@ -62,7 +64,7 @@ Rows of the project's own configuration:
 | hold_droop (mV) at fast, tracking and preset holds | -1 to 1 | - | - | - | - | -0.23, -0.35 |
 | bias_copies (%) | -10 to 10 | 2.5 | 0.5 | 0.8 | 3.8 | 3.9 |
 
-The gate_stress and zvc_chain rows come from the switching bench on the PMOS clamps (`signoff sim` of the working tree after a83ab29, one run a corner). The gate stress is the worst |Vgs| or |Vgd| over every sg13_hv device, read at the device terminals. The worst devices are the stacked PMOS of the s0 set gate at the first clock edge after reset (slow_high) and M0 with pb below ground (fast), and the other corners stay below 3.3 V. M3's drain junction is forward-biased by 1.18 V at slow and slow_hot between M4 off and M3 on, and the nvc's NMOS by about 0.5 V elsewhere.
+The gate stress is the worst |Vgs| or |Vgd| over every sg13_hv device, read at the device terminals. The worst devices are the stacked PMOS of the s0 set gate at the first clock edge after reset (slow_high) and M0 with pb below ground (fast), and the other corners stay below 3.3 V. M3's drain junction is forward-biased by 1.18 V at slow and slow_hot between M4 off and M3 on, and the nvc's NMOS by about 0.5 V elsewhere.
 
 The zc_comparator configuration (kind analog) passes DRC with zero errors, LVS, extraction and its offset_sigma row (1.87 mV on the extracted layout), and catches both planted faults (SIGNOFF PASS in the same `.ci/run`, 14 CPU-minutes).
 
@@ -107,7 +109,7 @@ Outside the sign-off, `make crossings` ran the shortest bench of every block and
 
 ## CPU
 
-CPU seconds of the runs of each bench in the `.ci/run` of revision a83ab29, read as the wall time of each run folder. Every ngspice run is single-threaded, so these are close to CPU time; the flow runs on two threads. The whole `.ci/run` took 338 CPU-minutes (20,187 s user and 137 s system by /usr/bin/time) and 55.5 minutes on 8 cores, against the 200 CPU-minutes it should stay within (signoff/pending, ci-cpu_budget), so on a 2-core machine it would not finish inside CI's 120 minutes.
+CPU seconds of the runs of each bench in the `.ci/run` of revision a83ab29, read as the wall time of each run folder. Every ngspice run is single-threaded, so these are close to CPU time; the flow runs on two threads. That `.ci/run` took 338 CPU-minutes (20,187 s user and 137 s system by /usr/bin/time) and 55.5 minutes on 8 cores. The `.ci/run` of 2cdff1f took 383 CPU-minutes (22,859 s user and 151 s system) and 58.9 minutes, with the model bench at 457 to 475 s a corner, the agreement bench at 696 s, the sequence bench at 204 CPU-minutes and the extraction bench at 47, because it ran alongside the other configuration at full load. Either is far above the 200 CPU-minutes that the whole run should stay within (signoff/pending, ci-cpu_budget), so on a 2-core machine it would not finish inside CI's 120 minutes.
 
 | bench | runs in the sign-off | CPU per run (s) | sign-off total (CPU-min) |
 |---|---|---|---|

@@ -73,7 +73,7 @@ The search compares settled peaks. In the last OC of a window one sample-hold of
 
 ## Results
 
-The figures below come from the `.ci/run` of revision a83ab29 on a clean clone, as quoted in the README, except the gate_stress and zvc_chain rows, which come from the switching bench on the detector's PMOS clamps (README, Results). Whole-circuit rows come from transistors with schematic blocks and the extracted comparator, comparator rows from the extracted comparator alone, block rows from the block's schematic, and model rows from the model with the parameters that the model bench measured at each corner.
+The figures below come from the `.ci/run` of revision 2cdff1f on a clean clone (SIGNOFF OPEN for ssece with both failures on signoff/pending, SIGNOFF PASS for zc_comparator, 58.9 minutes and 383 CPU-minutes on 8 cores), as quoted in the README. Whole-circuit rows come from transistors with schematic blocks and the extracted comparator, comparator rows from the extracted comparator alone, block rows from the block's schematic, and model rows from the model with the parameters that the model bench measured at each corner.
 
 | row | limit | typ | slow | slow_hot | slow_high | fast | source |
 |---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ The figures below come from the `.ci/run` of revision a83ab29 on a clean clone, 
 | offset_sigma (mV), 30 samples | <= 4 at slow | | 1.87 | | | | comparator, extracted |
 | sequence_typ, sequence (code 0, 64) | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | whole circuit, extracted comparator |
 | sc_duration (clocks), code 32 | <= 1 | 0.38 | 0.32 | 0.12 | 0.40 | 0.90 | whole circuit, extracted comparator |
-| low_voltage_yield, 30 samples | 1 at slow | | not met, 3 runs stop | | | | whole circuit, extracted comparator |
+| low_voltage_yield, 30 samples | 1 at slow | | not met, 7 runs stop | | | | whole circuit, extracted comparator |
 | tracking (case 1, 2) | 1 | 1, 1 | | | | | whole circuit, extracted comparator |
 | controller_power (uW) | <= 2 at typ | 1.06 | | | | | transistors (0.86 analog) and synthesized netlist (0.20 logic) |
 | calibration_52 (%) | >= 90 | 97.6 | 98.5 | 97.4 | 97.5 | 98.6 | model |
@@ -103,7 +103,7 @@ Rows of the project's own configuration, from the same run:
 | startup_current (mA) | <= 10 | 0.0004, 0.50 | 0.0005, 0.43 | | | | sequence bench |
 | zvc_delay (ns) | <= 20 | 12.1 | 14.7 | 14.5 | 14.5 | 17.1 | comparator, extracted |
 | zcc_error (mV) | -2 to 2 | 0.56 | 0.35 | 0.28 | 0.91 | 0.48 | comparator, extracted |
-| early_extraction_level (V) | 3.05 to 3.25 | 3.170 | 3.128 | 3.129 | 3.167 | 3.209 | peak detector, schematic |
+| early_extraction_level (V) | 3.05 to 3.25 | 3.170 | 3.129 | 3.129 | 3.168 | 3.210 | peak detector, schematic |
 | early_extraction_level_mismatch (V), 30 samples | 3.05 to 3.25 | | | 3.111 to 3.149 | | | peak detector, schematic |
 | pk_delay (ms), 2.9 V and 1.0 V peaks | <= 0.2 | 0.163 | 0.155 | 0.190 | 0.163 | 0.172 | peak detector, schematic |
 | pk_hold, pk_reset | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | peak detector, schematic |
@@ -176,8 +176,8 @@ The ZVC/ZCC comparator is the drawn block (`layout/zc_comparator.py`, `make layo
 The items below are open on signoff/pending.
 
 - Gate stress is above the 3.3 V rating at two corners. At slow_high the stacked PMOS of the s0 set gate sees 4.01 V at the first clock edge after reset, and at fast M0 sees 3.59 V with pb below ground and its gate at vout (switching bench, third attempt). The other corners stay at 3.20 to 3.24 V.
-- The low-voltage yield is not met. In the `.ci/run` of a83ab29, 3 of the 30 mismatch runs of the sequence bench at slow stopped with "timestep too small" (samples 4, 7 and 28). With the detector's clamps made PMOS drains, samples 4 and 7 run through and sample 28 stops at 14.98 ms in the bandgap's PNP. The nominal runs complete at every corner. This is the third recorded attempt.
-- The whole `.ci/run` takes more CPU than the 200 minutes that keep CI inside 120 minutes on two cores (README, CPU). The sequence bench alone takes about 180 CPU-minutes, and the switching events set the CPU.
+- The low-voltage yield is not met. In the `.ci/run` of 2cdff1f, 7 of the 30 mismatch runs of the sequence bench at slow stop with "timestep too small" (samples 5, 9, 16, 21, 27, 28 and 30), every one on the detector bandgap's PNP. The nominal runs complete at every corner. This is the third recorded attempt.
+- The whole `.ci/run` takes 383 CPU-minutes against the 200 that keep CI inside 120 minutes on two cores (README, CPU). The sequence bench alone takes about 200 CPU-minutes, and the switching events set the CPU.
 - The SC length follows the phase of the vibration against the clock, so two compared peaks at the same code can follow short circuits that differ by up to one clock. The model gives a decision error of 1.05 to 1.26 % of the divided peak at the 52 Hz optimum, above the 0.5 % static budget. Calibration still reaches 97 % of the optimum, and a prescaler restarted at SC entry is the planned fix.
 - The power sense's random offset is 1.36 to 1.73 mV sigma over five seeds (model bench), against a 1.5 mV budget, after its resize from 13 mV (doc/failures.md).
 - A step of the vibration frequency from 52 to 56 Hz lands inside the 1024-window hold, so the model takes about 16,500 periods to come back within 90 % of the new optimum.

@@ -199,3 +199,4 @@ With the two-flop synchroniser the track lines follow the raw in_sc through one 
 
 ## Stops in the detector's antenna clamp diodes
 The `.ci/run` of revision a83ab29 (the two-flop synchroniser and the resized power sense) stopped the switching bench at slow at 0.585 ms and mismatch samples 4 and 7 of the sequence bench with timestep too small on the inner node of the kit's antenna diode that clamps the detector's reference node vref to vout (sample 28 stopped on the inductor's middle node). That diode model has a 170 kohm series resistance to an inner node that carries almost no charge, and so did the two clamps beside it. The three clamps are now the drains of off 0.3/10 um PMOS with gate, source and well on vout, the same p+/n-well junction in the transistor model. With them the switching bench runs through at the five corners (zvc_chain 26.4 to 31.9 ns, gate stress 3.20 to 3.24 V at typ, slow and slow_hot), the detector bench gives the same early-extraction level (3.128 to 3.210 V) and the same typ power (349 nW), the reference still starts within 0.33 ms, samples 4 and 7 run through, and sample 28 now stops at 14.98 ms on the bandgap's PNP. The cause of that stop is not established.
+- In the `.ci/run` of 2cdff1f, with the PMOS clamps, 7 of the 30 low-voltage yield samples stop (5, 9, 16, 21, 27, 28 and 30, between 1.7 and 15.0 ms), every one with the step at 5e-18 s on the bandgap's PNP (xqa) in the peak detector, where the run before stopped 3 samples, two of them in the antenna diode. The stops have moved from one bandgap device to the next; the bandgap's transient behaviour at 1.6 V and 0 C under mismatch is where the next attempt has to look. The row stays unmet.
