@@ -1,12 +1,13 @@
 """Average controller power: analog part from one period of the whole circuit, logic from its netlist."""
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model_blocks import BlockError, printed  # noqa: E402
 
 
 class FigureError(Exception):
@@ -15,12 +16,13 @@ class FigureError(Exception):
 
 def figure(text, name):
     """The single value printed as 'name = number'."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise FigureError(f"{name}: expected one value, found {len(found)}")
-    if not re.fullmatch(NUMBER, found[0]):
-        raise FigureError(f"{name}: '{found[0]}' is not a number")
-    return float(found[0])
+    try:
+        values = printed(text, name)
+    except BlockError as error:
+        raise FigureError(str(error)) from None
+    if len(values) != 1:
+        raise FigureError(f"{name}: expected one value, found {len(values)}")
+    return values[0]
 
 
 def write_deck(folder):

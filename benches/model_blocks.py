@@ -14,7 +14,6 @@ CP = 24e-9
 CLOCK = 32e-6
 ARM_LEVEL = 0.4
 VPEAK = 2.8
-HOLD_PRESET = 0.47
 SEEDS = 5
 
 
@@ -195,7 +194,6 @@ def extraction_figures(record, henry, series_ohm):
         "comparator_offset_v": r_m2 * (i_off - delay * vout / henry),
         "inductor_peak_a": float(current.max()),
         "inductor_off_a": i_off,
-        "vout_v": vout,
     }
 
 

@@ -31,8 +31,8 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs -no_clocks]
 set_load 0.01 [all_outputs]
 
 # PHASE LATCHES
-# in_sc has no phase relation to clk, so it gets no hold check. Its delay is held to
-# 2 ns so that every flop that samples it sees the same edge.
+# in_sc has no phase relation to clk, so it gets no hold check. Its delay to the
+# synchroniser's first flop is held to 2 ns.
 set_max_delay 2.0 -from [get_ports in_sc]
 
 # TRACK LINES
