@@ -6,8 +6,10 @@
 * left it ill-conditioned once a switching event cut the time step, and the run stopped.
 * The operating point leaves Cm at the source's value and carries no mechanical current. VCM
 * steps in the rest of Cm's voltage within 1 us, and IM charges CL to the start current (im)
-* in the same microsecond. A start right after a peak has im = 0.
-.subckt harvester pa pb amp=1 freq=52 phase=0 vcm=0 im=0
+* in the same microsecond. A start right after a peak has im = 0. A start inside an open
+* circuit has the piezo charged to vp, which IQ steps in over 100 us. A faster step passed
+* the detector's arm level before its slope stage had seen vrec rise, and pk fired at once.
+.subckt harvester pa pb amp=1 freq=52 phase=0 vcm=0 im=0 vp=0
 VS m1 0 SIN(0 {amp} {freq} 0 0 {phase})
 RM m1 m3 24.8k
 VCM m3 m4 PWL(0 0 1u {vcm-amp*sin(phase*3.141592653589793/180)})
@@ -21,6 +23,7 @@ G2 k1 0 k2 0 1m
 IM 0 k2 PWL(0 0 0.5u {2*1.932m*im/1m/1u} 1u 0)
 FP pb pa VSENSE 1
 CP pa pb 24n
+IQ pb pa PWL(0 0 1u {24n*vp/99u} 99u {24n*vp/99u} 100u 0)
 * 1 Gohm to ground gives the floating piezo a DC path for the operating point
 RPA pa 0 1g
 RPB pb 0 1g

@@ -1,5 +1,5 @@
 * whole-circuit harness shared by the benches: supplies, bias, clock, reset, code inputs
-* A deck sets .param code, search and wsel and instantiates the harvester.
+* A deck sets .param code, search, wsel and hold_reset and instantiates the harvester.
 XL vx lx inductor
 XS vout 0 storage
 .ic v(xs.nc)={vdd}
@@ -22,8 +22,9 @@ RCLK clk_src clk 1k
 VMARK clk_mark 0 PWL(0 0 31.025u 1 63.025u 0) r=31.025u
 RMARK clk_mark 0 1meg
 
-* reset released after 1 us
-VRST rst_src 0 PWL(0 0 1u 0 1.02u {vcore})
+* reset released after 1 us, or never asserted where a deck sets hold_reset to start
+* the latches in a phase of its own
+VRST rst_src 0 PWL(0 {vcore*hold_reset} 1u {vcore*hold_reset} 1.02u {vcore})
 RRST rst_src rst_n 1k
 
 * static inputs through 1 kohm

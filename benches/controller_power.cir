@@ -3,7 +3,7 @@
 .include benches/harvester_conditions.inc
 .include ip/ssece_logic.spice
 .include ip/ssece.spice
-.param code=64 search=0 wsel=3
+.param code=64 search=0 wsel=3 hold_reset=0
 XH pa pb harvester amp={rated_c64_amp} freq={rated_c64_freq} phase={rated_c64_phase} vcm={rated_c64_vcm}
 .include benches/common_top.inc
 

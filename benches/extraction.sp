@@ -1,22 +1,30 @@
-extraction: code 64 at 52 Hz, rated drive, two half-cycles from reset
+extraction: code 64 at 52 Hz, rated drive, two half-cycles from the open circuit before a peak
 .include benches/board.inc
 .include benches/harvester_conditions.inc
 .include ip/ssece_logic.spice
 .include ip/ssece.spice
-.model ssece_ctrl_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/ssece_ctrl.vvp"])
-.param code=64 search=0 wsel=3
+.model ssece_ctrl_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/reset_ctrl.vvp"])
+.param code=64 search=0 wsel=3 hold_reset=1
 * settled peak of the piezo; the harvester is linear, so drive and start state scale the whole orbit
-.param peak=2.8
-XH pa pb harvester amp={rated_c64_amp*(peak/2.8)} freq={rated_c64_freq} phase={rated_c64_phase}
-+ vcm={rated_c64_vcm*(peak/2.8)}
+.param peak=2.8 scale={peak/2.8}
+XH pa pb harvester amp={open_c64_amp*scale} freq=52 phase={open_c64_phase}
++ vcm={open_c64_vcm*scale} im={open_c64_im*scale} vp={open_c64_vp*scale}
+* the third pk comes up to about 0.2 ms after its peak
+.param tstop={open_c64_lead+2*open_c64_half+0.3m}
 .include benches/common_top.inc
+
+* The latches start in OC with the storage charged. IQ steps the piezo voltage in slowly
+* enough that M1's gate follows vrec through its 1 Mohm.
+.ic v(xip.xps.s0)={vdd} v(xip.xps.s0b)=0 v(xip.xps.s1)=0 v(xip.xps.s1b)={vdd}
+.ic v(xip.xps.g3)={vdd} v(xip.xps.porc)={vdd}
+.csparam tstop={tstop}
 
 .control
 set num_threads=1
 save v(pa) v(pb) v(xip.vrec) v(vx) v(lx) v(vout) i(l.xl.lx) v(xip.pk) v(xip.xps.s0) v(xip.xps.s1)
 + v(xip.xps.g3) @n.xip.xps.xm1.nsg13_hv_pmos[ids] @n.xip.xps.xm1n.nsg13_hv_nmos[ids]
 + @n.xip.xps.xm2.nsg13_hv_nmos[ids] @n.xip.xps.xm3.nsg13_hv_pmos[ids] @n.xip.xps.xm4a.nsg13_hv_nmos[ids]
-tran 2n 29.4m 0 4u
+tran 2n $&tstop 0 4u
 
 let vdd_now = v(vout)[0]
 let cp = 24e-9

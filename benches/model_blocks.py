@@ -48,13 +48,13 @@ def whole_circuit_deck(folder, name, header, netlist, source, stop=None):
 
     With stop, the deck's one transient ends there instead.
     """
-    image = ROOT / "build" / "rtl" / "ssece_ctrl.vvp"
-    if not image.is_file():
-        raise BlockError(f"no logic image {image}; run make rtl")
     lines = (ROOT / source).read_text().splitlines()
     body = "\n".join(lines[1:])
     body = body.replace(".include benches/", f".include {ROOT}/benches/").replace(".include ip/", f".include {ROOT}/ip/")
-    body = body.replace("$ROOT/build/rtl/ssece_ctrl.vvp", str(image))
+    for image in re.findall(r"\$ROOT/(build/rtl/\S+?\.vvp)", body):
+        if not (ROOT / image).is_file():
+            raise BlockError(f"no logic image {ROOT / image}; run make rtl")
+    body = body.replace("$ROOT/build/rtl/", f"{ROOT}/build/rtl/")
     if stop is not None:
         body, count = re.subn(r"^tran (\S+) (\S+) ", rf"tran \1 {stop} ", body, flags=re.MULTILINE)
         if count != 1:

@@ -10,7 +10,8 @@ from wrdata import RecordError, read_record, report
 CLOCK = 32e-6
 RESET_END = 1.1e-6
 CYCLE = ["SC", "OC", "EXT", "TR"]
-COLUMNS = ["s0", "s1", "in_sc", "vout", "code", "vrec"]
+COLUMNS = ["s0", "s1", "in_sc", "vout", "code", "vrec", "start"]
+OPEN_START = 3  # the deck's start from the settled open circuit
 
 
 def states(time, columns):
@@ -28,10 +29,10 @@ def states(time, columns):
     return intervals
 
 
-def in_order(intervals, settle=RESET_END):
-    """True when, after the reset, the phases start in SC and follow the cycle."""
+def in_order(intervals, settle=RESET_END, first="SC"):
+    """True when, after the reset, the phases start in the first phase and follow the cycle."""
     kept = [interval for interval in intervals if interval[2] >= settle]
-    if not kept or kept[0][0] != "SC":
+    if not kept or kept[0][0] != first:
         return False, kept
     for previous, current in zip(kept, kept[1:]):
         if CYCLE.index(current[0]) != (CYCLE.index(previous[0]) + 1) % 4:
@@ -62,8 +63,15 @@ def extracted_peaks(intervals, time, vrec):
 def judge(folder):
     time, columns = read_record(folder / "sequence_record.txt", COLUMNS)
     code = int(round(float(np.median(columns["code"]))))
-    ordered, kept = in_order(states(time, columns))
-    full_cycles = ordered and [name for name, _, _ in kept[:9]] == CYCLE * 2 + ["SC"]
+    start = int(round(float(np.median(columns["start"]))))
+    if start == OPEN_START:
+        # one whole cycle from the open circuit into the next one
+        ordered, kept = in_order(states(time, columns), first="OC")
+        expected = CYCLE[1:] + CYCLE[:2]
+    else:
+        ordered, kept = in_order(states(time, columns))
+        expected = CYCLE * 2 + ["SC"]
+    full_cycles = ordered and [name for name, _, _ in kept[:len(expected)]] == expected
     errors = sc_errors(kept, code, time[-1])
     if not errors:
         raise RecordError("no complete short circuit in the record")

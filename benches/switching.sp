@@ -3,7 +3,7 @@ switching: gate stress and junction bias through one SC, OC, EXT and TR at the h
 .include ip/ssece_logic.spice
 .include ip/ssece.spice
 .model ssece_ctrl_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/ssece_ctrl.vvp"])
-.param code=0 search=0 wsel=3
+.param code=0 search=0 wsel=3 hold_reset=0
 
 * PIEZO
 * Cp is charged by a quarter cosine of current at eight times the vibration frequency, so the

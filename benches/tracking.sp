@@ -9,7 +9,7 @@ tracking: one search decision on transistors from the settled harvester, 52 Hz, 
 * case 1: settled at 128 after 96 (better, must go on to 160)
 * case 2: settled at 224 after 192 (worse, must turn back to 208)
 .param case=1
-.param code={case==1 ? 128 : 224} search=1 wsel=0
+.param code={case==1 ? 128 : 224} search=1 wsel=0 hold_reset=0
 .param expected={case==1 ? 160 : 208}
 .param older_peak={case==1 ? search_c96_peak : search_c192_peak}
 XH pa pb harvester amp={drive_search}

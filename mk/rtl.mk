@@ -5,7 +5,7 @@ PYTHON         ?= python3
 
 .PHONY: rtl test-rtl logic-power logic-bench peak-table
 
-rtl: $(RTL_BUILD)/ssece_ctrl.vvp $(RTL_BUILD)/tracking_ctrl.vvp
+rtl: $(RTL_BUILD)/ssece_ctrl.vvp $(RTL_BUILD)/tracking_ctrl.vvp $(RTL_BUILD)/reset_ctrl.vvp
 
 $(RTL_BUILD):
 	mkdir -p $@
@@ -15,6 +15,9 @@ $(RTL_BUILD)/ssece_ctrl.vvp: rtl/ssece_ctrl.sv rtl/ssece_ctrl_cosim.sv | $(RTL_B
 
 $(RTL_BUILD)/tracking_ctrl.vvp: rtl/ssece_ctrl.sv benches/tracking_ctrl.sv | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s tracking_ctrl -o $@ $^
+
+$(RTL_BUILD)/reset_ctrl.vvp: rtl/ssece_ctrl.sv rtl/ssece_ctrl_cosim.sv benches/reset_ctrl.sv | $(RTL_BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s reset_ctrl -o $@ $^
 
 test-rtl: rtl
 	$(PYTHON) -m pytest -q tests/test_rtl.py

@@ -143,6 +143,18 @@ class Harvester:
         state, first_peak, first_time, _ = run(low, settled_scale(low))
         return state, first_peak, first_time
 
+    def before_peak(self, code, lead):
+        """Settled state in the open circuit, lead seconds before the peak.
+
+        Returns the state, with the piezo charged, the settled peak and the half-period.
+        """
+        start, peak, half_period = self.steady_state(code)
+        _, short_time, open_time = self.half_cycle(start.copy(), code)
+        if not 0 < lead < open_time:
+            raise ValueError(f"lead {lead:g} s is outside the {open_time:g} s open circuit")
+        state = expm(self.open * (open_time - lead)) @ (expm(self.short * short_time) @ start)
+        return state, peak, half_period
+
     def power(self, code):
         """Harvested power with ideal extraction, W, from two settled half-cycles."""
         start, _, _ = self.steady_state(code)

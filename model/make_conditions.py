@@ -10,6 +10,8 @@ RATED_CODE = 64
 FREQUENCY = 52.0
 FIRST_PEAK_SHARE = 0.45  # first peak of the shortened sequence run, against the settled one
 TAIL = 0.7e-3  # run time kept after the second peak
+LEAD = 0.6e-3  # settled starts, time before the peak
+LOW_PEAK = 1.2  # settled peak of the low-drive start, the bottom of the detector's range
 
 
 def optimum_code(harvester):
@@ -44,6 +46,20 @@ def approach_lines(name, harvester, code, amplitude):
     ]
 
 
+def settled_lines(name, harvester, code, amplitude):
+    state, peak, half_period = harvester.before_peak(code, LEAD)
+    state = state.copy()
+    state[:3] *= amplitude
+    return [
+        f"* {name}: code {code}, {harvester.frequency:g} Hz, settled peak {peak * amplitude:.4f} V,"
+        f" {LEAD * 1e3:g} ms before it",
+        f".param {name}_amp={amplitude:.6g} {name}_phase={source_phase_deg(state):.6f}"
+        f" {name}_im={state[0]:.6e} {name}_vcm={state[1]:.6e}",
+        f".param {name}_vp={state[2]:.6f} {name}_peak={peak * amplitude:.6f}"
+        f" {name}_lead={LEAD:.6e} {name}_half={half_period:.6e}",
+    ]
+
+
 def main(output):
     unit = Harvester(FREQUENCY)
     _, rated_unit_peak, _ = unit.steady_state(RATED_CODE)
@@ -70,6 +86,14 @@ def main(output):
     ]
     for code in (0, 32, 64):
         lines += approach_lines(f"approach_c{code}", unit, code, rated)
+    lines += [
+        "* Open-circuit starts: the settled orbit shortly before a peak, with the piezo charged to",
+        f"* vp, which the bench steps in over the first microseconds; low drive for a {LOW_PEAK:g} V peak.",
+    ]
+    for code in (0, 32, 64):
+        _, low_unit_peak, _ = unit.steady_state(code)
+        lines += settled_lines(f"low_c{code}", unit, code, LOW_PEAK / low_unit_peak)
+    lines += settled_lines("open_c64", unit, 64, rated)
     Path(output).write_text("\n".join(lines) + "\n")
 
 

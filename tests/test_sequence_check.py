@@ -13,7 +13,7 @@ CLOCK = sequence_check.CLOCK
 LEVELS = {"SC": (0, 0), "OC": (1, 0), "EXT": (1, 1), "TR": (0, 1)}
 
 
-def write_record(path, phases, code=64, vout=2.5, step=1e-6):
+def write_record(path, phases, code=64, vout=2.5, step=1e-6, start=0):
     """phases: list of (name, duration) or (name, duration, vrec); writes a record in wrdata's layout."""
     rows = []
     time = 0.0
@@ -26,7 +26,7 @@ def write_record(path, phases, code=64, vout=2.5, step=1e-6):
             time += step
     table = []
     for time, s0, s1, vrec in rows:
-        values = [s0, s1, 0.0, vout, float(code), vrec]
+        values = [s0, s1, 0.0, vout, float(code), vrec, float(start)]
         line = []
         for value in values:
             line += [time, value]
@@ -40,9 +40,48 @@ def good_cycle(code, sc_length=None):
     return half * 2 + [("SC", 100e-6)]
 
 
-def make_folder(tmp_path, phases, code=64):
-    write_record(tmp_path / "sequence_record.txt", phases, code)
+def make_folder(tmp_path, phases, code=64, start=0):
+    write_record(tmp_path / "sequence_record.txt", phases, code, start=start)
     return tmp_path
+
+
+def open_cycle(code, sc_length=None):
+    sc = sc_length if sc_length is not None else (code + 1) * CLOCK
+    return [("OC", 600e-6, 1.2), ("EXT", 3e-6), ("TR", 2e-6), ("SC", sc), ("OC", 100e-6)]
+
+
+def test_open_start_cycle_passes(tmp_path):
+    figures = sequence_check.judge(make_folder(tmp_path, open_cycle(32), code=32, start=3))
+    assert figures["phases_in_order"] == 1
+    assert figures["sc_error_clocks"] < 0.1
+    assert figures["sc_count"] == 1
+    assert figures["extracted_peak_min_v"] == pytest.approx(1.2)
+
+
+def test_open_start_without_following_open_circuit_fails(tmp_path):
+    # the SC never hands over, so the cycle is not through and no SC length is known
+    phases = open_cycle(32)[:-1]
+    with pytest.raises(sequence_check.RecordError):
+        sequence_check.judge(make_folder(tmp_path, phases, code=32, start=3))
+
+
+def test_open_start_that_skips_extraction_fails(tmp_path):
+    phases = [("OC", 600e-6), ("TR", 2e-6), ("SC", 33 * CLOCK), ("OC", 100e-6)]
+    assert sequence_check.judge(make_folder(tmp_path, phases, code=32, start=3))["phases_in_order"] == 0
+
+
+def test_open_start_record_read_as_reset_start_fails(tmp_path):
+    # the same cycle under start 0 does not begin in SC
+    assert sequence_check.judge(make_folder(tmp_path, open_cycle(32), code=32))["phases_in_order"] == 0
+
+
+def test_reset_start_read_as_open_start_fails(tmp_path):
+    assert sequence_check.judge(make_folder(tmp_path, good_cycle(64), start=3))["phases_in_order"] == 0
+
+
+def test_open_start_short_circuit_twice_too_long_is_seen(tmp_path):
+    phases = open_cycle(32, sc_length=66 * CLOCK)
+    assert sequence_check.judge(make_folder(tmp_path, phases, code=32, start=3))["sc_error_clocks"] == pytest.approx(33, abs=0.1)
 
 
 def test_good_sequence_passes(tmp_path):
