@@ -3,14 +3,21 @@
 .include benches/harvester_conditions.inc
 .include ip/ssece_logic.spice
 .include ip/ssece.spice
-.param code=64 search=0 wsel=3 hold_reset=0
-XH pa pb harvester amp={rated_c64_amp} freq={rated_c64_freq} phase={rated_c64_phase} vcm={rated_c64_vcm}
+.param code=64 search=0 wsel=3 hold_reset=1
+XH pa pb harvester amp={open_c64_amp} freq=52 phase={open_c64_phase} vcm={open_c64_vcm}
++ im={open_c64_im} vp={open_c64_vp}
+.param tstop={open_c64_lead+2*open_c64_half+0.3m}
 .include benches/common_top.inc
+
+* latches in OC shortly before a peak, as in the extraction deck
+.ic v(xip.xps.s0)={vdd} v(xip.xps.s0b)=0 v(xip.xps.s1)=0 v(xip.xps.s1b)={vdd}
+.ic v(xip.xps.g3)={vdd} v(xip.xps.porc)={vdd}
+.csparam tstop={tstop}
 
 .control
 set num_threads=1
 save v(vout) v(xip.pk) @n.xip.xps.xm3.nsg13_hv_pmos[ids] @r.xs.rs[i]
-tran 2n 29.4m 0 4u
+tran 2n $&tstop 0 4u
 
 * The storage takes what M3 delivers less what the controller draws, so the controller's
 * current is M3's current less the storage's charging current.

@@ -31,7 +31,7 @@ def write_deck(folder):
     body = (ROOT / "benches" / "controller_power.cir").read_text()
     body = body.replace(".include benches/", f".include {ROOT}/benches/")
     body = body.replace(".include ip/", f".include {ROOT}/ip/")
-    image = ROOT / "build" / "rtl" / "ssece_ctrl.vvp"
+    image = ROOT / "build" / "rtl" / "reset_ctrl.vvp"
     if not image.is_file():
         raise FigureError(f"no logic image {image}; run make rtl")
     model = f'.model ssece_ctrl_logic d_cosim(simulation="ivlng" sim_args=["{image}"])\n'

@@ -18,6 +18,12 @@ RPB pb 0 1g
 BPZ pb pa I = time > t0 ? ipz*cos(2*3.14159265*fdrive*(time-t0)) : 0
 .include benches/common_top.inc
 
+* latches from reset
+* The operating point holds the phase latches in SC, as the reset leaves them, with the
+* power-on reset capacitor charged, so it has one solution and needs no transient fallback.
+.ic v(xip.xps.s0)=0 v(xip.xps.s0b)={vdd} v(xip.xps.s1)=0 v(xip.xps.s1b)={vdd}
+.ic v(xip.xps.g3)={vdd} v(xip.xps.porc)={vdd}
+
 .csparam t0={t0}
 .tran 2n {tstop} 0 4u
 .control

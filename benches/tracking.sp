@@ -16,6 +16,12 @@ XH pa pb harvester amp={drive_search}
 + phase={case==1 ? search_c128_phase : search_c224_phase} vcm={case==1 ? search_c128_vcm : search_c224_vcm}
 .include benches/common_top.inc
 
+* latches from reset
+* The operating point holds the phase latches in SC, as the reset leaves them, with the
+* power-on reset capacitor charged, so it has one solution and needs no transient fallback.
+.ic v(xip.xps.s0)=0 v(xip.xps.s0b)={vdd} v(xip.xps.s1)=0 v(xip.xps.s1b)={vdd}
+.ic v(xip.xps.g3)={vdd} v(xip.xps.porc)={vdd}
+
 * older sample: the settled peak of the previous code through the divider
 * 10 pF over 10 pF plus the 50 pF hold and the switch and wiring (0.1686 read in the power_sense bench)
 .ic v(xip.xsns.hold_b)={0.1686*older_peak}

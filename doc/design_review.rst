@@ -170,3 +170,94 @@ The first circuit was simulated at every corner and the revised plan was read ag
      - medium
      - The model carries it exactly; the prescaler is not built.
      - model bench, quantization_error_52_pct at every corner; open in signoff/pending (clock-prescaler).
+
+Review of the built circuit
+---------------------------
+
+The signed-off circuit was read netlist by netlist against the specification, its stopped mismatch runs were rerun with the detector's nodes saved, and the model was run on harvesters and vibration profiles that the project had not used. Rows 19 to 32 keep the numbering of that review. Rows marked "not built" are left for the next revision and stand in signoff/pending where a row of ours already exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The early-extraction comparator runs on a 5 nA tail, so at fast pk comes at 3.21, 3.27 and 3.31 V for slopes of 0.4, 1.3 and 2.0 V/ms, above the 3.3 V rating at the steepest slope a code change can cause.
+     - high
+     - Not built: a comparator latency of 10 us near the level and a level row at 2.4 V/ms.
+     - Not covered. The level is judged at 0.4 V/ms only (rows early_extraction_level and early_extraction_level_mismatch).
+   * - 20
+     - A late ZCC at slow_high (comparator sample 19, +2.7 mV) opens M3 with about 2.4 mA flowing back, and lx rings below ground, which puts 3.9 V across the upper M4 and M3.
+     - high
+     - Not built: the upper M4 gate at a fixed mid level, M4 turned on from lx falling, a short bench through the ZCC over 30 samples, and |Vds| in the stress figure.
+     - Not covered. gate_stress is judged on the nominal switching bench and stays unmet (signoff/pending).
+   * - 21
+     - M3's drain junction carries the inductor current between M4 off and M3 on (1.18 V forward at slow), about half of it into the substrate.
+     - high
+     - Not built: a controlled M4 turn-off and M3 triggered from lx, with the dead time and the diode charge printed.
+     - The switching bench prints junction_forward_max_v. No row yet (signoff/pending, power_stage-m3_from_lx).
+   * - 22
+     - Comparator sample 26 at slow has a ZVC threshold of -52.0 mV and a ZCC offset of -7.87 mV, a 12 sigma outlier that takes the residual at slow_high to 23 to 30 %.
+     - high
+     - Not built: the device behind it is not found yet, and R(M2) is not held at its 1.6 V value.
+     - Not covered. The 30-seed residual record is listed in signoff/pending (model-zcc_residual_seeds).
+   * - 23
+     - The decks tie the storage to the die without a package, so the ringing of vout at M3's turn-off is not seen.
+     - medium
+     - Not built: 1.5 nH and 0.1 ohm on each pad in the board model and decoupling sized against it.
+     - Not covered.
+   * - 24
+     - Low-voltage-yield samples stop at the detector's trip at the first 1.2 V peak, where fall crawls through the NOR threshold at 0.3 V/us.
+     - high
+     - A regenerative trip stage drives pk to its rail once the slope stage or the level comparator decides (doc/failures.md records the attempts).
+     - sequence bench from the settled open circuit at 1.2 V, row low_voltage_yield (30 samples at slow); the peak_detector rows.
+   * - 25
+     - After a step from 52 to 56 Hz inside the 1024-window hold, the model stays at 11 % of the new optimum for about 15,000 periods.
+     - high
+     - Not built: the hold ends when the SC-entry interval moves by more than 3 clocks.
+     - The model bench prints step_recovery_periods (about 16,500 periods). No row yet.
+   * - 26
+     - A harvester the project had not used parks the search on an orbit that extracts early every half-cycle.
+     - medium
+     - Not built: an early flag from the detector, and a window with an early extraction counted as worse.
+     - Not covered.
+   * - 27
+     - The sign-off took 372 CPU-minutes, beyond what a 2-core machine can finish inside CI's 120 minutes.
+     - high
+     - The yield and SC-length runs start in the settled open circuit 0.6 ms before a 1.2 V peak and end after one cycle; the extraction and controller-power runs start 0.6 ms before their first peak; the model bench fits the power path on about 1 ms around one extraction.
+     - The .ci/run's user time, listed by bench in the README; ci-cpu_budget in signoff/pending while it is above 200.
+   * - 28
+     - With a 10 % residual, lx passes vout + 0.4 V within 1 to 2 ns of M3 opening, so a rule on the junction's bias cannot hold; with a late ZCC lx falls below ground.
+     - high
+     - Not built: the rule becomes one on dead time and diode charge, M4 turns on from lx falling, and M0's gate level is capped below vout.
+     - Not covered.
+   * - 29
+     - A multi-mm PMOS cannot be turned on from lx inside the 0.5 to 2 ns that lx takes to reach vout + 0.3 V.
+     - high
+     - Not built: the lower M4 turns off on a controlled ramp so that lx rises in about 10 ns.
+     - Not covered (signoff/pending, power_stage-m3_from_lx).
+   * - 30
+     - At 0.28 CPU-minutes per simulated ms, 35 settled runs of half a period each would not fit the budget.
+     - high
+     - Each settled run covers one cycle of the four phases (about 2 ms). reltol stays at 1e-4 and xtrtol at ngspice's value, because the looser settings stopped whole-circuit runs at the ZVC (doc/failures.md).
+     - As row 27.
+   * - 31
+     - Settled runs at the rated drive give 2.8 V peaks and twice the detector's slope signal, so they would drop the case that stopped the yield runs.
+     - high
+     - The settled start uses a reduced drive whose settled peak is 1.2 V.
+     - sequence bench, default start (low_c32 in benches/harvester_conditions.inc), rows low_voltage_yield and sc_duration.
+   * - 32
+     - A regenerative trip biased through OC at 1 uA would cost about 2 uW.
+     - medium
+     - The trip draws its current only while it switches.
+     - peak_detector bench, row peak_detector_power (at most 400 nW at typ).
+
+Minor findings of the same review:
+
+- The early-extraction reference is a feedback loop whose start-up is shown (reference_startup) but not its stability. Not built.
+- The switching bench's operating point converged only through ngspice's transient fallback. The switching, tracking and controller-power decks now hold the phase latches in SC at the operating point, as the reset leaves them.
+- The model's command line wrote a traceback after the whole run when the output folder did not exist. It now refuses before the run (tests/test_model_cli.py).

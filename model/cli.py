@@ -2,6 +2,7 @@ import argparse
 import csv
 import math
 import sys
+from pathlib import Path
 
 from .parameters import ParameterError, load, replace
 from .run import Profile, ProfileError, simulate
@@ -73,6 +74,9 @@ def main(argv=None):
             raise ValueError(f"code must lie in 0 to 255, got {options.code}")
         if not math.isfinite(options.sigma):
             raise ValueError("sigma must be a finite number")
+        # refuse an unwritable output before the run rather than after it
+        if not Path(options.out).parent.is_dir():
+            raise ValueError(f"{options.out}: the folder does not exist")
     except (ParameterError, ProfileError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

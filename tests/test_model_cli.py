@@ -93,6 +93,14 @@ def test_missing_inputs_fail(tmp_path):
     assert stop.value.code != 0
 
 
+def test_missing_output_folder_fails_before_the_run(tmp_path, capsys):
+    out = tmp_path / "absent" / "out.csv"
+    code = main(["--parameters", PARAMETERS, "--profile", PROFILE, "--out", str(out)])
+    assert code != 0
+    assert "folder does not exist" in capsys.readouterr().err
+    assert not out.exists()
+
+
 def test_module_entry_exits_non_zero(tmp_path):
     profile = tmp_path / "profile.csv"
     profile.write_text("periods,frequency_hz,amplitude\n0,0,1.4\n4,52,1.4\n")

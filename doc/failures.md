@@ -200,3 +200,10 @@ With the two-flop synchroniser the track lines follow the raw in_sc through one 
 ## Stops in the detector's antenna clamp diodes
 The `.ci/run` of revision a83ab29 (the two-flop synchroniser and the resized power sense) stopped the switching bench at slow at 0.585 ms and mismatch samples 4 and 7 of the sequence bench with timestep too small on the inner node of the kit's antenna diode that clamps the detector's reference node vref to vout (sample 28 stopped on the inductor's middle node). That diode model has a 170 kohm series resistance to an inner node that carries almost no charge, and so did the two clamps beside it. The three clamps are now the drains of off 0.3/10 um PMOS with gate, source and well on vout, the same p+/n-well junction in the transistor model. With them the switching bench runs through at the five corners (zvc_chain 26.4 to 31.9 ns, gate stress 3.20 to 3.24 V at typ, slow and slow_hot), the detector bench gives the same early-extraction level (3.128 to 3.210 V) and the same typ power (349 nW), the reference still starts within 0.33 ms, samples 4 and 7 run through, and sample 28 now stops at 14.98 ms on the bandgap's PNP. The cause of that stop is not established.
 - In the `.ci/run` of 2cdff1f, with the PMOS clamps, 7 of the 30 low-voltage yield samples stop (5, 9, 16, 21, 27, 28 and 30, between 1.7 and 15.0 ms), every one with the step at 5e-18 s on the bandgap's PNP (xqa) in the peak detector, where the run before stopped 3 samples, two of them in the antenna diode. The stops have moved from one bandgap device to the next; the bandgap's transient behaviour at 1.6 V and 0 C under mismatch is where the next attempt has to look. The row stays unmet.
+
+## Open-circuit start fired pk at once (sequence and extraction benches)
+The first cut of the open-circuit start stepped the piezo voltage in over 4 us and set M1's gate to the piezo voltage by .ic. At the operating point that .ic pulled vrec to 0.6 V through M1's 1 Mohm keeper, above the detector's arm level, while the slope stage had seen no slope and sat undecided, so pk rose 0.6 us into the run and EXT took a 0.6 V peak (sequence bench at typ, code 32, schematic blocks and extracted comparator). With the 4 us step and no .ic the same happened, because vrec passed the arm level before the slope stage had turned. The bench now steps the charge in over 100 us with no .ic on M1's gate. M1's gate follows vrec within about 0.25 V through its keeper at that rate, the slope stage sees vrec rise before the arm level is passed, and pk comes 0.17 ms after the model's peak at typ.
+
+## Sign-off CPU: looser truncation tolerance (third attempt)
+The logic's XSPICE bridges make ngspice cut the truncation tolerance to 1 for the whole circuit. With `xtrtol=7` (the usual value) the open-circuit sequence run at typ and code 0 took 2,138 time points to the first SC instead of 3,838, with the same event times within 0.4 us. At code 32 the same setting stopped the run with timestep too small, at 1.099 ms in SC and, rerun with the detector's nodes saved, at 0.775 ms right at the ZVC (vx at 0.05 V and falling at about 2 V/us, the latches still in EXT). The decks keep ngspice's value. The cut in CPU comes from shorter runs instead (the open-circuit starts), and the per-event cost stays where the earlier attempts left it.
+- reltol 1e-3 on the same open-circuit sequence deck (code 32) stopped at typ with timestep too small at 0.771 ms, at the EXT entry. At slow it ran to the end in 87 s instead of about 200 s, but the SC never ended: the latches stayed in SC from 0.771 ms to the end of the record at 2.06 ms, against 33 clocks (1.06 ms) at 1e-4. A tolerance that changes what the circuit does is not usable, so the decks stay at 1e-4 (both trials on the detector before the regenerative trip).
