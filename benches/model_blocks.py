@@ -15,6 +15,8 @@ CLOCK = 32e-6
 ARM_LEVEL = 0.4
 VPEAK = 2.8
 SEEDS = 5
+PK_DELAY_LIMIT = 0.2e-3
+TRANSFER_WINDOW = 0.15e-3  # pk to the end of TR is about 50 us
 
 
 class BlockError(Exception):
@@ -43,10 +45,32 @@ def write_deck(folder, name, header, netlist, parts):
     return deck
 
 
-def whole_circuit_deck(folder, name, header, netlist, source, stop=None):
+def condition(name, path=ROOT / "benches" / "harvester_conditions.inc"):
+    """One .param value of the settled harvester states."""
+    found = re.findall(rf"(?:^|\s){re.escape(name)}=(\S+)", Path(path).read_text(), re.MULTILINE)
+    if len(found) != 1 or not re.fullmatch(NUMBER, found[0]):
+        raise BlockError(f"{path}: expected one numeric {name}, found {found}")
+    return float(found[0])
+
+
+def extraction_stop(peaks, path=ROOT / "benches" / "harvester_conditions.inc"):
+    """End of the extraction deck just after its given pk and the transfer that follows.
+
+    The deck starts open_c64_lead before the first peak and the peaks are open_c64_half apart.
+    The pk may come up to the detector's delay limit after its peak.
+    """
+    if peaks < 1:
+        raise BlockError(f"extraction stop: {peaks} peaks")
+    lead = condition("open_c64_lead", path)
+    half = condition("open_c64_half", path)
+    return lead + (peaks - 1) * half + PK_DELAY_LIMIT + TRANSFER_WINDOW
+
+
+def whole_circuit_deck(folder, name, header, netlist, source, stop=None, peak=None):
     """A whole-circuit bench deck with the corner's models and cells and the logic image.
 
-    With stop, the deck's one transient ends there instead.
+    With stop (s), the deck's one transient ends there instead. With peak (V), the deck's
+    own peak parameter is set to it.
     """
     lines = (ROOT / source).read_text().splitlines()
     body = "\n".join(lines[1:])
@@ -56,9 +80,18 @@ def whole_circuit_deck(folder, name, header, netlist, source, stop=None):
             raise BlockError(f"no logic image {ROOT / image}; run make rtl")
     body = body.replace("$ROOT/build/rtl/", f"{ROOT}/build/rtl/")
     if stop is not None:
-        body, count = re.subn(r"^tran (\S+) (\S+) ", rf"tran \1 {stop} ", body, flags=re.MULTILINE)
+        if not stop > 0:
+            raise BlockError(f"{source}: stop {stop} is not a time")
+        body, count = re.subn(r"^tran (\S+) (\S+) ", rf"tran \g<1> {stop:.6g} ", body, flags=re.MULTILINE)
         if count != 1:
             raise BlockError(f"{source}: expected one tran line, found {count}")
+    if peak is not None:
+        if not 0.5 <= peak <= 3.3:
+            raise BlockError(f"{source}: peak {peak} V is out of range")
+        body, count = re.subn(rf"^\.param peak=({NUMBER})(?=\s)", f".param peak={peak:.6g}", body,
+                              flags=re.MULTILINE)
+        if count != 1:
+            raise BlockError(f"{source}: expected one .param peak line, found {count}")
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(f"{name}: {lines[0]}\n.include {header}\n.include {netlist}\n{body}\n")
     return deck
@@ -197,6 +230,19 @@ def extraction_figures(record, henry, series_ohm):
     }
 
 
+def half_cycle_energy(record):
+    """Energy through M3 into the storage from the first pk to the second (J)."""
+    time = record["time"]
+    half = float(np.median(record["vout"])) / 2
+    first = crossing(time, record["pk"], half, 0.0, rising=True)
+    cleared = crossing(time, record["pk"], half, first, rising=False)
+    second = crossing(time, record["pk"], half, cleared, rising=True)
+    energy = integral(time, record["vout"] * record["i_m3"], first, second)
+    if energy <= 0:
+        raise BlockError(f"extraction record: {energy:g} J through M3 from pk to pk")
+    return energy
+
+
 def decision_figures(text):
     """Sign and offset of the sense decision from the ladder of hold differences.
 
@@ -267,17 +313,17 @@ def corner_supply(header):
     return float(found[0])
 
 
-def parameters(folder, corner, header, netlist, seeds=SEEDS, whole_run=False):
+def parameters(folder, corner, header, netlist, seeds=SEEDS, peak=None):
     """Every model parameter at the corner.
 
-    The extraction deck runs to its first transfer only (10 ms), unless whole_run asks
-    for all of it, as the agreement bench does for its energy per cycle.
+    The extraction deck runs just past its first transfer. With peak (V), its start state
+    is scaled to that peak instead of the rated one.
     """
     folder = Path(folder)
     henry, series_ohm = inductor()
 
     run(whole_circuit_deck(folder, "extraction", header, netlist, "benches/extraction.sp",
-                           None if whole_run else "10m"))
+                           stop=extraction_stop(1), peak=peak))
     extraction = extraction_figures(read_record(folder / "extraction_record.txt", EXTRACTION_VECTORS),
                                     henry, series_ohm)
 
@@ -327,11 +373,13 @@ def parameters(folder, corner, header, netlist, seeds=SEEDS, whole_run=False):
     return values, extraction
 
 
-def from_environment(folder, whole_run=False):
+def environment():
     try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
+        return os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         raise BlockError(f"{missing} is not set")
-    return parameters(folder, corner, header, netlist, whole_run=whole_run)
+
+
+def from_environment(folder, peak=None):
+    corner, header, netlist = environment()
+    return parameters(folder, corner, header, netlist, peak=peak)

@@ -155,6 +155,100 @@ def test_record_missing_or_short_fails(tmp_path):
         blocks.read_record(short, ["a", "b"])
 
 
+# WHOLE-CIRCUIT DECK
+
+DECK = """extraction: a short stand-in
+.param code=64
+.param peak=2.8 scale={peak/2.8}
+.param tstop=20m
+.control
+tran 2n $&tstop 0 4u
+.endc
+.end
+"""
+
+
+def test_deck_takes_peak_and_stop(tmp_path):
+    source = tmp_path / "source.sp"
+    source.write_text(DECK)
+    deck = blocks.whole_circuit_deck(tmp_path, "cut", "header.spice", "netlist.spice", source, stop=0.95e-3, peak=2.2)
+    lines = deck.read_text().splitlines()
+    assert lines[0] == "cut: extraction: a short stand-in"
+    assert ".param peak=2.2 scale={peak/2.8}" in lines
+    assert "tran 2n 0.00095 0 4u" in lines
+    assert blocks.whole_circuit_deck(tmp_path, "same", "h", "n", source).read_text().count("peak=2.8 ") == 1
+
+
+@pytest.mark.parametrize("text, options", [
+    (DECK.replace(".param peak=2.8 ", ".param amp=2.8 "), {"peak": 2.2}),
+    (DECK.replace(".param peak=2.8 ", ".param peak=high "), {"peak": 2.2}),
+    (DECK.replace("tran 2n", "tran 2n $&tstop 0 4u\ntran 2n"), {"stop": 1e-3}),
+    (DECK, {"stop": -1e-3}),
+    (DECK, {"peak": 28.0}),
+])
+def test_deck_garbled_fails(tmp_path, text, options):
+    source = tmp_path / "source.sp"
+    source.write_text(text)
+    with pytest.raises(blocks.BlockError):
+        blocks.whole_circuit_deck(tmp_path, "cut", "h", "n", source, **options)
+
+
+def test_stop_after_each_peak(tmp_path):
+    conditions = tmp_path / "conditions.inc"
+    conditions.write_text(".param open_c64_vp=2.76 open_c64_lead=6.0e-04 open_c64_half=9.6e-03\n"
+                          ".param low_c64_lead=1e-03 low_c64_half=9.6e-03\n")
+    # lead, the pk delay limit and the transfer window, then one half-period for each later pk
+    assert blocks.extraction_stop(1, conditions) == pytest.approx(0.95e-3)
+    assert blocks.extraction_stop(2, conditions) == pytest.approx(10.55e-3)
+    with pytest.raises(blocks.BlockError):
+        blocks.extraction_stop(0, conditions)
+
+
+@pytest.mark.parametrize("text", [".param open_c64_lead=6.0e-04\n",
+                                  ".param open_c64_lead=6.0e-04 open_c64_half=9.6ms\n",
+                                  ".param open_c64_lead=6e-4 open_c64_half=9.6e-3 open_c64_half=9.7e-3\n"])
+def test_stop_without_conditions_fails(tmp_path, text):
+    conditions = tmp_path / "conditions.inc"
+    conditions.write_text(text)
+    with pytest.raises(blocks.BlockError):
+        blocks.extraction_stop(1, conditions)
+
+
+def test_project_conditions_give_a_stop_past_the_first_transfer():
+    assert 0.8e-3 < blocks.extraction_stop(1) < 1.2e-3
+
+
+# HALF-CYCLE ENERGY
+
+def pulse_record(vout=2.5, current=0.01, width=2e-6):
+    """pk at 1 ms and 11 ms, each followed by an M3 pulse, and one stray pulse before the first."""
+    time = np.arange(0.0, 12e-3, 0.1e-6)
+    pk = np.where(((time >= 1e-3) & (time < 1.2e-3)) | (time >= 11e-3), vout, 0.0)
+    i_m3 = np.zeros_like(time)
+    for start in (0.5e-3, 1.05e-3, 11.05e-3):
+        i_m3[(time >= start) & (time < start + width)] = current
+    return {"time": time, "pk": pk, "vout": np.full_like(time, vout), "i_m3": i_m3}
+
+
+def test_half_cycle_energy_between_pks():
+    # 2.5 V * 10 mA * 2 us = 50 nJ from the pulse between the two pks only
+    assert blocks.half_cycle_energy(pulse_record()) == pytest.approx(50e-9, rel=0.01)
+    assert agreement.cycle_energy_nj(pulse_record()) == pytest.approx(100.0, rel=0.01)
+
+
+def test_half_cycle_energy_needs_two_pks():
+    record = pulse_record()
+    record["pk"] = np.where(record["time"] >= 11e-3, 0.0, record["pk"])
+    with pytest.raises(blocks.BlockError):
+        blocks.half_cycle_energy(record)
+
+
+def test_half_cycle_energy_from_storage_fails():
+    record = pulse_record(current=-0.01)
+    with pytest.raises(blocks.BlockError):
+        blocks.half_cycle_energy(record)
+
+
 # AGREEMENT
 
 def test_error_sign_and_size():
