@@ -23,22 +23,20 @@ def error_pct(model_nj, transistor_nj):
     return 100.0 * (model_nj - transistor_nj) / transistor_nj
 
 
-def cycle_energy_nj(record):
-    """Energy per cycle from the first half-cycle of a run that starts on the settled orbit.
+def transistor_energy(folder, header, netlist):
+    """Energy per cycle (nJ) and the change from the first half-cycle to the second (%).
 
-    The two half-cycles of the settled orbit carry equal energy, so the first is taken twice.
+    The whole deck runs to its third pk and both half-cycles are added. Taking the first one
+    twice would save half the run, but the two are not equal: at typ the second carried 2.7 %
+    less than the first (peaks of 2.79 and -2.75 V).
     """
-    return 2e9 * model_blocks.half_cycle_energy(record)
-
-
-def transistor_energy_nj(folder, header, netlist):
     rated = Path(folder) / "rated"
     rated.mkdir(exist_ok=True)
-    deck = model_blocks.whole_circuit_deck(rated, "extraction_rated", header, netlist, "benches/extraction.sp",
-                                           stop=model_blocks.extraction_stop(2))
-    model_blocks.run(deck)
+    model_blocks.run(model_blocks.whole_circuit_deck(rated, "extraction_rated", header, netlist,
+                                                     "benches/extraction.sp"))
     record = model_blocks.read_record(rated / "extraction_record.txt", model_blocks.EXTRACTION_VECTORS)
-    return cycle_energy_nj(record)
+    first, second = model_blocks.half_cycle_energies(record, 2)
+    return 1e9 * (first + second), 100.0 * (second - first) / first
 
 
 def main():
@@ -47,7 +45,7 @@ def main():
         values, extraction = model_blocks.from_environment(folder, peak=FIT_PEAK)
         parameters = load(values)
         _, header, netlist = model_blocks.environment()
-        transistor = transistor_energy_nj(folder, header, netlist)
+        transistor, change = transistor_energy(folder, header, netlist)
         harvester = Harvester.bench()
         model = 1e9 * energy_per_cycle(parameters, 52.0, rated_drive(harvester, parameters), RATED_CODE,
                                        harvester)
@@ -58,6 +56,7 @@ def main():
     print(f"fit_peak_v = {extraction['peak_v']:.4g}")
     print(f"energy_transistor_nj = {transistor:.6g}")
     print(f"energy_model_nj = {model:.6g}")
+    print(f"half_cycle_change_pct = {change:.4g}")
     print(f"energy_error_pct = {abs(error):.4g}")
     print(f"energy_error_signed_pct = {error:.4g}")
     return 0

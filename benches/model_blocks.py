@@ -230,17 +230,22 @@ def extraction_figures(record, henry, series_ohm):
     }
 
 
-def half_cycle_energy(record):
-    """Energy through M3 into the storage from the first pk to the second (J)."""
+def half_cycle_energies(record, count):
+    """Energy through M3 into the storage from each pk to the next, for the first count (J)."""
     time = record["time"]
     half = float(np.median(record["vout"])) / 2
-    first = crossing(time, record["pk"], half, 0.0, rising=True)
-    cleared = crossing(time, record["pk"], half, first, rising=False)
-    second = crossing(time, record["pk"], half, cleared, rising=True)
-    energy = integral(time, record["vout"] * record["i_m3"], first, second)
-    if energy <= 0:
-        raise BlockError(f"extraction record: {energy:g} J through M3 from pk to pk")
-    return energy
+    power = record["vout"] * record["i_m3"]
+    start = crossing(time, record["pk"], half, 0.0, rising=True)
+    energies = []
+    for _ in range(count):
+        cleared = crossing(time, record["pk"], half, start, rising=False)
+        stop = crossing(time, record["pk"], half, cleared, rising=True)
+        energy = integral(time, power, start, stop)
+        if energy <= 0:
+            raise BlockError(f"extraction record: {energy:g} J through M3 from pk at {start:g} s")
+        energies.append(energy)
+        start = stop
+    return energies
 
 
 def decision_figures(text):

@@ -221,32 +221,36 @@ def test_project_conditions_give_a_stop_past_the_first_transfer():
 # HALF-CYCLE ENERGY
 
 def pulse_record(vout=2.5, current=0.01, width=2e-6):
-    """pk at 1 ms and 11 ms, each followed by an M3 pulse, and one stray pulse before the first."""
-    time = np.arange(0.0, 12e-3, 0.1e-6)
-    pk = np.where(((time >= 1e-3) & (time < 1.2e-3)) | (time >= 11e-3), vout, 0.0)
+    """pk at 1, 11 and 21 ms, each followed by an M3 pulse, and one stray pulse before the first."""
+    time = np.arange(0.0, 22e-3, 0.1e-6)
+    pk = np.zeros_like(time)
+    for start in (1e-3, 11e-3, 21e-3):
+        pk[(time >= start) & (time < start + 0.2e-3)] = vout
     i_m3 = np.zeros_like(time)
-    for start in (0.5e-3, 1.05e-3, 11.05e-3):
-        i_m3[(time >= start) & (time < start + width)] = current
+    for start, scale in ((0.5e-3, 1.0), (1.05e-3, 1.0), (11.05e-3, 0.5), (21.05e-3, 1.0)):
+        i_m3[(time >= start) & (time < start + width)] = scale * current
     return {"time": time, "pk": pk, "vout": np.full_like(time, vout), "i_m3": i_m3}
 
 
-def test_half_cycle_energy_between_pks():
-    # 2.5 V * 10 mA * 2 us = 50 nJ from the pulse between the two pks only
-    assert blocks.half_cycle_energy(pulse_record()) == pytest.approx(50e-9, rel=0.01)
-    assert agreement.cycle_energy_nj(pulse_record()) == pytest.approx(100.0, rel=0.01)
+def test_half_cycle_energies_between_pks():
+    # 2.5 V * 10 mA * 2 us = 50 nJ from pk to pk, half of it in the second half-cycle
+    first, second = blocks.half_cycle_energies(pulse_record(), 2)
+    assert first == pytest.approx(50e-9, rel=0.01)
+    assert second == pytest.approx(25e-9, rel=0.01)
 
 
-def test_half_cycle_energy_needs_two_pks():
-    record = pulse_record()
-    record["pk"] = np.where(record["time"] >= 11e-3, 0.0, record["pk"])
+def test_half_cycle_energies_need_the_closing_pk():
     with pytest.raises(blocks.BlockError):
-        blocks.half_cycle_energy(record)
+        blocks.half_cycle_energies(pulse_record(), 3)
+    record = pulse_record()
+    record["pk"] = np.zeros_like(record["time"])
+    with pytest.raises(blocks.BlockError):
+        blocks.half_cycle_energies(record, 1)
 
 
 def test_half_cycle_energy_from_storage_fails():
-    record = pulse_record(current=-0.01)
     with pytest.raises(blocks.BlockError):
-        blocks.half_cycle_energy(record)
+        blocks.half_cycle_energies(pulse_record(current=-0.01), 1)
 
 
 # AGREEMENT
