@@ -16,7 +16,7 @@ ARM_LEVEL = 0.4
 VPEAK = 2.8
 SEEDS = 5
 PK_DELAY_LIMIT = 0.2e-3
-TRANSFER_WINDOW = 0.15e-3  # pk to the end of TR is about 50 us
+TRANSFER_WINDOW = 0.15e-3  # TR ended 5.4 us after pk at typ
 
 
 class BlockError(Exception):
