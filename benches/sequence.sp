@@ -12,7 +12,8 @@ sequence: phase order and short-circuit length from reset and from forced latch 
 * From reset the harvester starts partway into an open circuit with Cp empty, so the first
 * half-cycle is short and the run ends after the second peak. The open-circuit start runs at
 * the low drive, where the settled peak is at the bottom of the detector's range, and ends in
-* the open circuit after the next short circuit, with 0.3 ms kept for the detector's delay.
+* the open circuit after the next short circuit. 1.5 ms are kept for the detector's delay,
+* which reaches about 1 ms under mismatch at 1.6 V.
 XH pa pb harvester amp={start==3 ? low_amp : drive_rated} phase={start==3 ? low_phase : approach_phase}
 + vcm={start==3 ? low_vcm : approach_vcm} im={start==3 ? low_im : approach_im} vp={start==3 ? low_vp : 0}
 .param approach_phase={code==0 ? approach_c0_phase : (code==64 ? approach_c64_phase : approach_c32_phase)}
@@ -24,7 +25,7 @@ XH pa pb harvester amp={start==3 ? low_amp : drive_rated} phase={start==3 ? low_
 .param low_vcm={code==0 ? low_c0_vcm : (code==64 ? low_c64_vcm : low_c32_vcm)}
 .param low_im={code==0 ? low_c0_im : (code==64 ? low_c64_im : low_c32_im)}
 .param low_vp={code==0 ? low_c0_vp : (code==64 ? low_c64_vp : low_c32_vp)}
-.param stop_time={start==3 ? low_c32_lead+0.3m+(code+1)*32u+0.1m : approach_stop}
+.param stop_time={start==3 ? low_c32_lead+1.5m+(code+1)*32u+0.1m : approach_stop}
 .param hold_reset={start==3 ? 1 : 0}
 .include benches/common_top.inc
 

@@ -84,7 +84,7 @@ The balance closes the table. It holds M3's leakage over the half-cycle, and it 
 
 Tracking case 1 ends at code 160 and case 2 at 208 (holds 0.372 V newer against 0.333 V older, and 0.309 V against 0.466 V). Other figures of the same runs: the residual on Cp is 0.41 V (fast) to 0.56 V (slow_high), the inductor peaks near 26.5 mA, the highest vrec is 2.79 V, and the early-extraction reference draws most of the peak detector's 349 nW. The controller power is 0.86 uW analog and 0.20 uW logic; the logic synthesizes to 474 kit cells (`rtl/logic_power.sh`), twice the 100 nW of the plan's budget, mostly the clock pins of its 68 flops.
 
-The model bench measures the model's parameters at each corner and then runs the model (`benches/model_bench.py`). The power path's parameters come from the first half-cycle of the whole-circuit extraction deck at the corner, run to 10 ms: the residual on Cp at the ZVC, the EXT and TR path resistances that give the same energies, R(M2) and the comparator's delay and offset as seen through the phase latches. Block runs give the rest: the switch network's leakage from vrec at 2.8 V in OC, the detector bench's early-extraction level and pk delay, and three power-sense decks (the divider ratio and the droop of both holds over a 308 ms window, the decision on a ladder of preset hold differences in both orders at the nominal corner and over five mismatch seeds, and the input noise from .noise, an estimate). The calibration rows take the worst of the nominal sense offset and +-3 sigma.
+The model bench measures the model's parameters at each corner and then runs the model (`benches/model_bench.py`). The power path's parameters come from the whole-circuit extraction deck at the corner, cut 0.95 ms after its open-circuit start, just after the first transfer: the residual on Cp at the ZVC, the EXT and TR path resistances that give the same energies, R(M2) and the comparator's delay and offset as seen through the phase latches. Block runs give the rest: the switch network's leakage from vrec at 2.8 V in OC, the detector bench's early-extraction level and pk delay, and three power-sense decks (the divider ratio and the droop of both holds over a 308 ms window, the decision on a ladder of preset hold differences in both orders at the nominal corner and over five mismatch seeds, and the input noise from .noise, an estimate). The calibration rows take the worst of the nominal sense offset and +-3 sigma.
 
 | figure (model bench) | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The model bench measures the model's parameters at each corner and then runs the
 | sense offset, nominal and sigma over 5 seeds (mV) | 0.13, 1.52 | 0.13, 1.36 | 0.13, 1.73 | 0.13, 1.36 | -0.13, 1.73 |
 | sense noise per strobe (uV rms, .noise estimate) | 10.1 | 10.1 | 12.3 | 8.6 | 10.6 |
 
-The frequency step takes that long because the step lands inside the 1024-window hold, which the search serves out before it searches again (about 1,000 windows of 16 periods). The agreement bench runs the whole extraction deck at typ, and the model's energy per cycle at the same point (144.4 nJ) is 0.9 % below the transistors' (145.7 nJ); the path resistances are fitted on the first half-cycle of that same run, so the agreement checks the harvester's response and the second half-cycle rather than an independent path model. The leakage at slow comes from a 200 us run after the operating point and is higher than at slow_hot, which we have not explained. The datasheet is `doc/datasheet.md`.
+The frequency step takes that long because the step lands inside the 1024-window hold, which the search serves out before it searches again (about 1,000 windows of 16 periods). The agreement bench fits the path parameters on the same 0.95 ms cut at a 2.2 V peak and compares the model's energy per cycle at the rated 2.8 V peak with the whole extraction deck, a run the model was not fitted on. Its two half-cycles differ by 2.7 % at typ (the first starts from the model's ideal orbit), so the bench adds both rather than doubling one, and prints the difference (half_cycle_change_pct). The EXT resistance fitted at 2.2 V is 6.3 ohm against 4.7 ohm at 2.8 V, which accounts for most of the model's shortfall. The leakage at slow comes from a 200 us run after the operating point and is higher than at slow_hot, which we have not explained. The datasheet is `doc/datasheet.md`.
 
 Outside the sign-off, `make crossings` ran the shortest bench of every block and of the whole circuit at three crossed corners (ff at 1.6 V and 70 C with bcs passives, ss at 1.6 V and 0 C with bcs passives, ff at 3.3 V and 70 C with wcs passives) on revision e99ead3. Every block row met there, and the switching bench ran through at all three (ZVC chain 25.3 to 30.4 ns, gate stress 3.23 to 3.59 V). The sequence bench ran through at the two ff crossings and stopped with timestep too small at 16.18 ms at ss with bcs passives (doc/failures.md, signoff/pending).
 

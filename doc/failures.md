@@ -207,3 +207,10 @@ The first cut of the open-circuit start stepped the piezo voltage in over 4 us a
 ## Sign-off CPU: looser truncation tolerance (third attempt)
 The logic's XSPICE bridges make ngspice cut the truncation tolerance to 1 for the whole circuit. With `xtrtol=7` (the usual value) the open-circuit sequence run at typ and code 0 took 2,138 time points to the first SC instead of 3,838, with the same event times within 0.4 us. At code 32 the same setting stopped the run with timestep too small, at 1.099 ms in SC and, rerun with the detector's nodes saved, at 0.775 ms right at the ZVC (vx at 0.05 V and falling at about 2 V/us, the latches still in EXT). The decks keep ngspice's value. The cut in CPU comes from shorter runs instead (the open-circuit starts), and the per-event cost stays where the earlier attempts left it.
 - reltol 1e-3 on the same open-circuit sequence deck (code 32) stopped at typ with timestep too small at 0.771 ms, at the EXT entry. At slow it ran to the end in 87 s instead of about 200 s, but the SC never ended: the latches stayed in SC from 0.771 ms to the end of the record at 2.06 ms, against 33 clocks (1.06 ms) at 1e-4. A tolerance that changes what the circuit does is not usable, so the decks stay at 1e-4 (both trials on the detector before the regenerative trip).
+
+## Low-voltage yield: regenerative trip (fourth and fifth attempts)
+The NOR and NAND that make pk from above, fall and over were replaced by three half-latches, each a NAND gated by arm (for above) or by armed (for fall and over) with a PMOS that pulls the tripped node to vout until arm falls, so pk snaps within about 30 ns once a half-latch output crosses mid-rail and no current flows between trips. The detector's own rows held at the five corners (pk_delay 0.138 to 0.186 ms, level 3.129 to 3.210 V, 340 nW at typ, reference start-up 0.19 to 0.33 ms, level 3.098 to 3.152 V over 30 samples at slow_hot).
+- A trip supply from a 1 pF MIM reservoir, kept full by a 10 nA copy of the bias, stopped the peak_detector bench at typ as w fell at the 2.9 V peak; fed through 1.3 Mohm of rhigh it stopped at the reset when arm fell. The half-latches then ran from vout.
+- Fourth attempt (0.5 um holds): from reset, samples 5, 6 and 7 at slow still stopped at the first 1.2 V peak with fall at 0.62 V, rising at 0.33 V/us, and fall_n only 0.4 mV below vout, before any regeneration starts. The typ sequence at code 64 now stopped 0.14 ms after its first peak, which the NOR version passes. From the settled open circuit at 1.2 V, 10 of 30 samples stopped (0.56 to 1.79 ms).
+- Fifth attempt: 4 um holds let samples 5 and 6 through but not 7, and 96 fF on fall and fall_n let sample 7 through, but then every run that finished stopped at its first or second peak, the nominal slow runs included.
+- Not kept. The stops come before the half-latch moves, where fall crosses the threshold of the first gate it drives, so a latch behind that gate cannot help. The NOR version stays. On the settled start it passes 24 of 30 samples at slow: samples 3, 5, 10, 13, 21 and 29 stop between 0.56 and 1.62 ms (sample 13 rerun with the detector's nodes saved stops at 0.5644 ms with fall at 0.56 V and rising at 0.3 V/us, w falling through 0.2 V, and quiet not yet moved). The row stays unmet on signoff/pending. The next step is the slope stage itself: fall must cross the gate threshold fast, which needs the slope comparator's own output stage to regenerate, not a stage after it.
