@@ -213,8 +213,8 @@ The signed-off circuit was read netlist by netlist against the specification, it
    * - 24
      - Low-voltage-yield samples stop at the detector's trip at the first 1.2 V peak, where fall crawls through the NOR threshold at 0.3 V/us.
      - high
-     - A regenerative trip stage drives pk to its rail once the slope stage or the level comparator decides (doc/failures.md records the attempts).
-     - sequence bench from the settled open circuit at 1.2 V, row low_voltage_yield (30 samples at slow); the peak_detector rows.
+     - Still open. Half-latches after the slope stage and the level comparator were tried in two sizings and not kept: the runs stop as fall crosses the first gate's threshold, before a latch behind it can move (doc/failures.md). The regenerative stage has to be the slope comparator's own output.
+     - sequence bench from the settled open circuit at 1.2 V, row low_voltage_yield (30 samples at slow), unmet at 24 of 30 (signoff/pending); peak_detector-trip_stops in signoff/pending for the runs from reset.
    * - 25
      - After a step from 52 to 56 Hz inside the 1024-window hold, the model stays at 11 % of the new optimum for about 15,000 periods.
      - high
@@ -243,7 +243,7 @@ The signed-off circuit was read netlist by netlist against the specification, it
    * - 30
      - At 0.28 CPU-minutes per simulated ms, 35 settled runs of half a period each would not fit the budget.
      - high
-     - Each settled run covers one cycle of the four phases (about 2 ms). reltol stays at 1e-4 and xtrtol at ngspice's value, because the looser settings stopped whole-circuit runs at the ZVC (doc/failures.md).
+     - Each settled run covers one cycle of the four phases (3.3 ms with the detector's delay kept). reltol stays at 1e-4 and the truncation tolerance at ngspice's value, because the looser settings stopped whole-circuit runs at the ZVC or left SC unended (doc/failures.md). The stages between the latches and the drivers are unchanged.
      - As row 27.
    * - 31
      - Settled runs at the rated drive give 2.8 V peaks and twice the detector's slope signal, so they would drop the case that stopped the yield runs.
@@ -253,8 +253,8 @@ The signed-off circuit was read netlist by netlist against the specification, it
    * - 32
      - A regenerative trip biased through OC at 1 uA would cost about 2 uW.
      - medium
-     - The trip draws its current only while it switches.
-     - peak_detector bench, row peak_detector_power (at most 400 nW at typ).
+     - Applies to the regenerative trip, which is not in the circuit (row 24). The half-latches that were tried ran from vout and drew current only while switching (340 nW for the whole detector at typ).
+     - peak_detector bench, row peak_detector_power (at most 400 nW at typ), once a trip stage is added.
 
 Minor findings of the same review:
 

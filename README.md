@@ -23,23 +23,23 @@ In EXT the piezo is emptied through the nvc, M1 (16 mm PMOS) and M1N (8 mm NMOS)
 
 ## Results
 
-The figures below come from the `.ci/run` of revision 2cdff1f on a clean clone with an empty HOME and ../shared beside it (8 cores): exit 0, make test 191 passed, SIGNOFF OPEN for ssece (30 of 32 spec items, both failures on signoff/pending, both planted faults caught) and SIGNOFF PASS for zc_comparator, 58.9 minutes and 383 CPU-minutes. The model figures come from the model with the parameters that the model bench measured at each corner in that run. The tables of the model bench and of the CPU below come from the `.ci/run` of the revision before it, a83ab29, whose model bench gave the same calibration and agreement figures to within 0.01 point and the same gain to within 0.003. In that earlier run the detector's antenna clamp diodes stopped the switching bench at slow (zvc_chain and gate_stress had no value there) and the swapped-sense fault was not judged; both are fixed in 2cdff1f (doc/failures.md). The drawn comparator is simulated from its extracted netlist and every other block from its schematic. A dash marks a corner where the row is not set.
+The figures below come from the `.ci/run` of revision 662a02a on a clean clone with ../shared beside it (8 cores): exit 0, make test 212 passed, SIGNOFF OPEN for ssece (30 of 32 spec items; gate_stress and low_voltage_yield fail, both on signoff/pending; both planted faults caught) and SIGNOFF PASS for zc_comparator, 83.2 minutes and 502 CPU-minutes (29,925 s user and 190 s system by /usr/bin/time). The model figures come from the model with the parameters that the model bench measured at each corner in that run. The drawn comparator is simulated from its extracted netlist and every other block from its schematic. A dash marks a corner where the row is not set.
 
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
 | efficiency_typ (%) | >= 75 at typ | 79.2 | | | | |
 | efficiency (%) | >= 70 | 79.2 | 73.2 | 72.5 | 80.5 | 84.2 |
-| zcc_residual (%) | <= 15 | 2.3 | 1.7 | 1.3 | 3.7 | 2.2 |
+| zcc_residual (%) | <= 15 | 2.3 | 1.5 | 1.4 | 3.7 | 2.1 |
 | offset_sigma (mV), extracted | <= 4, 30 samples at slow | | 1.87 | | | |
 | sequence_typ, sequence (code 0, 64) | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| sc_duration (clocks), code 32 | <= 1 | 0.38 | 0.32 | 0.12 | 0.40 | 0.90 |
-| low_voltage_yield | 1 in 30 of 30 samples at slow | | fails: samples 5, 9, 16, 21, 27, 28 and 30 stop in the bandgap's PNP | | | |
+| sc_duration (clocks), code 32, settled start | <= 1 | 0.29 | 0.16 | 0.31 | 0.29 | 0.21 |
+| low_voltage_yield, settled start at a 1.2 V peak | 1 in 30 of 30 samples at slow | | fails: samples 3, 5, 10, 13, 21 and 29 stop at the detector's trip or the first EXT | | | |
 | tracking (case 1, 2) | 1 | 1, 1 (160 and 208) | | | | |
 | controller_power (uW) | <= 2 at typ | 1.06 | | | | |
 | calibration_52 (%), model | >= 90 | 97.6 | 98.5 | 97.4 | 97.5 | 98.6 |
 | calibration_56 (%), model | >= 90 | 99.99 | 99.96 | 99.99 | 99.99 | 99.96 |
 | sece_gain_52, model (stretch) | >= 1.3 | 2.60 | 2.66 | 2.56 | 2.67 | 2.58 |
-| model_agreement (%), energy per cycle at code 64 | <= 10 at typ | 0.90 | | | | |
+| model_agreement (%), energy per cycle at code 64, fitted at 2.2 V | <= 10 at typ | 2.54 | | | | |
 | logic_bench (failures) | 0 | 0 | | | | |
 | flow_violations, slack_slow (ns), slack_fast (ns) | 0, >= 0, >= 0 | 0, 0.252, 0.092 | | | | |
 
@@ -56,7 +56,7 @@ Rows of the project's own configuration:
 | zvc_delay (ns), comparator alone, extracted | <= 20 | 12.1 | 14.7 | 14.5 | 14.5 | 17.1 |
 | zcc_error (mV), extracted | -2 to 2 | 0.56 | 0.35 | 0.28 | 0.91 | 0.48 |
 | early_extraction_level (V) | 3.05 to 3.25 | 3.170 | 3.129 | 3.129 | 3.168 | 3.210 |
-| early_extraction_level_mismatch (V), 30 samples | 3.05 to 3.25 | - | - | 3.111 to 3.149 | - | - |
+| early_extraction_level_mismatch (V), 30 samples | 3.05 to 3.25 | - | - | 3.098 to 3.152 | - | - |
 | pk_delay (ms), 2.9 V and 1.0 V peaks | <= 0.2 | 0.163 | 0.155 | 0.190 | 0.163 | 0.172 |
 | pk_hold, pk_reset | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | peak_detector_power (nW) | <= 400 at typ | 349 | - | - | - | - |
@@ -92,42 +92,52 @@ The model bench measures the model's parameters at each corner and then runs the
 | code after 500 periods from code 0, 52 Hz | 177 | 184 | 176 | 177 | 180 |
 | decision error from the SC's clock quantization (% of the divided peak, budget 0.5) | 1.07 | 1.26 | 1.05 | 1.21 | 1.07 |
 | dither at convergence (codes, % of power) | 3, 3.0 | 3, 0.2 | 3, 3.2 | 3, 3.1 | 4, 2.4 |
-| 53 Hz at a 3.0 V steady peak: highest pk (V), collapse | 3.02, no | 3.02, no | 3.02, no | 3.02, no | 3.02, no |
+| 53 Hz at a 3.0 V steady peak: highest pk (V), collapse | 3.02, no | 3.02, no | 3.02, no | 3.02, no | 3.21, no |
 | 52 to 56 Hz step: periods back within 90 % | 16,466 | 16,508 | 16,477 | 16,466 | 16,524 |
 | energy per cycle, code 64, 52 Hz (nJ) | 144.4 | 134.1 | 132.0 | 144.9 | 148.0 |
 | residual at the ZVC (V) | 0.70 | 0.76 | 0.73 | 0.75 | 0.62 |
 | EXT, TR path resistance besides the inductor (ohm) | 4.7, 2.4 | 6.3, 4.5 | 6.8, 5.4 | 4.8, 1.9 | 4.4, 1.7 |
 | R(M2) (ohm) | 1.39 | 2.28 | 2.95 | 1.12 | 1.25 |
-| comparator and latch delay (ns), offset (mV) | 26.9, -1.22 | 21.2, -1.14 | 23.0, -1.37 | 31.8, -1.57 | 32.5, -1.26 |
-| OC leakage from vrec (nS) | 1.1 | 21.0 | 4.3 | 0.26 | 57.9 |
+| comparator and latch delay (ns), offset (mV) | 26.9, -1.22 | 21.2, -1.14 | 23.0, -1.37 | 31.8, -1.57 | 32.2, -1.25 |
+| OC leakage from vrec (nS) | 1.1 | 12.6 | 4.3 | 0.26 | 57.9 |
 | sense offset, nominal and sigma over 5 seeds (mV) | 0.13, 1.52 | 0.13, 1.36 | 0.13, 1.73 | 0.13, 1.36 | -0.13, 1.73 |
 | sense noise per strobe (uV rms, .noise estimate) | 10.1 | 10.1 | 12.3 | 8.6 | 10.6 |
 
-The frequency step takes that long because the step lands inside the 1024-window hold, which the search serves out before it searches again (about 1,000 windows of 16 periods). The agreement bench fits the path parameters on the same 0.95 ms cut at a 2.2 V peak and compares the model's energy per cycle at the rated 2.8 V peak with the whole extraction deck, a run the model was not fitted on. Its two half-cycles differ by 2.7 % at typ (the first starts from the model's ideal orbit), so the bench adds both rather than doubling one, and prints the difference (half_cycle_change_pct). The EXT resistance fitted at 2.2 V is 6.3 ohm against 4.7 ohm at 2.8 V, which accounts for most of the model's shortfall. The leakage at slow comes from a 200 us run after the operating point and is higher than at slow_hot, which we have not explained. The datasheet is `doc/datasheet.md`.
+The frequency step takes that long because the step lands inside the 1024-window hold, which the search serves out before it searches again (about 1,000 windows of 16 periods). The agreement bench fits the path parameters on the same 0.95 ms cut at a 2.2 V peak and compares the model's energy per cycle at the rated 2.8 V peak with the whole extraction deck, a run the model was not fitted on. Its two half-cycles differ by 2.7 % at typ (the first starts from the model's ideal orbit), so the bench adds both rather than doubling one, and prints the difference (half_cycle_change_pct). The EXT resistance fitted at 2.2 V is 6.3 ohm against 4.7 ohm at 2.8 V, which accounts for most of the model's shortfall. The leakage at slow comes from a 200 us run after the operating point and is higher than at slow_hot (12.6 nS in this run, 21.0 nS in the run of 2cdff1f), which we have not explained. At fast the highest pk of the 53 Hz case is now the early-extraction level (3.21 V), where it was 3.02 V in the run of 2cdff1f with nearly the same parameters; the amplitude does not collapse, and we have not traced which parameter moved it. The datasheet is `doc/datasheet.md`.
 
-Outside the sign-off, `make crossings` ran the shortest bench of every block and of the whole circuit at three crossed corners (ff at 1.6 V and 70 C with bcs passives, ss at 1.6 V and 0 C with bcs passives, ff at 3.3 V and 70 C with wcs passives) on revision e99ead3. Every block row met there, and the switching bench ran through at all three (ZVC chain 25.3 to 30.4 ns, gate stress 3.23 to 3.59 V). The sequence bench ran through at the two ff crossings and stopped with timestep too small at 16.18 ms at ss with bcs passives (doc/failures.md, signoff/pending).
+Outside the sign-off, the three signoff sim commands of `make crossings` ran the shortest bench of every block and of the whole circuit at three crossed corners (ff at 1.6 V and 70 C with bcs passives, ss at 1.6 V and 0 C with bcs passives, ff at 3.3 V and 70 C with wcs passives) on the circuit of revision 662a02a, with the sequence bench both from reset (code 64) and from the settled start (code 32). Every block row of the sign-off's corners held there, gate_stress aside (3.22 to 3.59 V), and the detector drew 469 nW at 3.3 V, where its row is not set. The sequence bench ran through from both starts at the two ff crossings. At ss with bcs passives it stopped from reset with timestep too small at 16.18 ms, at the detector's trip near the second peak, and from the settled start its operating point failed (gmin stepping failed, and the transient fallback left vout at 0.58 V with no phase moving). Both are on signoff/pending (crossing-whole_circuit).
+
+## Bench starts
+
+Whole-circuit benches start from the harvester's settled state, taken from the model (`benches/harvester_conditions.inc`, written by `make conditions`). The extraction, controller-power and model runs and the sequence bench's default start begin in the open circuit 0.6 ms before a peak. The phase latches are held in OC at the operating point, the bench steps the piezo's charge in over 100 us, and the logic gets its reset from its bench shell (`benches/reset_ctrl.sv`), because the rst_n pin would also put the latches into SC. The step is slow enough that M1's gate follows vrec through its 1 Mohm and the detector's slope stage sees vrec rise before the arm level is passed, and the orbit it leaves is the settled one to within the charge taken by vrec's own capacitance.
+
+The sequence bench's default start (start 3) runs at a reduced drive whose settled peak is 1.2 V, the bottom of the detector's range, through one cycle of the four phases into the next OC. It ends 3.3 ms after the start at code 32, with 1.5 ms kept for the detector's delay under mismatch, and gives the rows low_voltage_yield and sc_duration. The sequence rows start from reset (start 0) and the start-up rows from the forced EXT and TR states (starts 1 and 2), with the harvester partway into an open circuit and Cp empty.
 
 ## CPU
 
-CPU seconds of the runs of each bench in the `.ci/run` of revision a83ab29, read as the wall time of each run folder. Every ngspice run is single-threaded, so these are close to CPU time; the flow runs on two threads. That `.ci/run` took 338 CPU-minutes (20,187 s user and 137 s system by /usr/bin/time) and 55.5 minutes on 8 cores. The `.ci/run` of 2cdff1f took 383 CPU-minutes (22,859 s user and 151 s system) and 58.9 minutes, with the model bench at 457 to 475 s a corner, the agreement bench at 696 s, the sequence bench at 204 CPU-minutes and the extraction bench at 47, because it ran alongside the other configuration at full load. Either is far above the 200 CPU-minutes that the whole run should stay within (signoff/pending, ci-cpu_budget), so on a 2-core machine it would not finish inside CI's 120 minutes.
+The table gives the seconds of each run of each bench in the `.ci/run` of revision 662a02a, read as the wall time of its run folder. Every ngspice run is single-threaded, so these are close to its CPU time at the load of that run, and the flow runs on two threads. That `.ci/run` took 502 CPU-minutes (29,925 s user and 190 s system by /usr/bin/time) and 83.2 minutes on 8 cores, with about six processes busy on average. It is far above the 200 CPU-minutes that the whole run should stay within (signoff/pending, ci-cpu_budget), so on a 2-core machine it would not finish inside CI's 120 minutes.
 
-| bench | runs in the sign-off | CPU per run (s) | sign-off total (CPU-min) |
+The settled starts cut the simulated time: a low-voltage-yield or SC-length run covers 3.3 ms instead of 15 to 17 ms, the extraction and controller-power runs 19.8 ms instead of 29.4 ms, and the model bench's power-path run 0.95 ms instead of 10 ms. The CPU did not follow. The unchanged runs from reset took 458 to 540 s each, against about 250 s in the run of 2cdff1f (383 CPU-minutes, 58.9 minutes), so the cost per time point rose about twofold at the higher load of this run. The agreement bench now makes two transistor runs (the 0.95 ms fit at 2.2 V and the whole 2.8 V deck), and the swapped-sense fault reruns the model bench at five corners.
+
+| bench | runs in the sign-off | seconds per run | sign-off total (min) |
 |---|---|---|---|
-| extraction (29.4 ms) | 5 | 493 to 540 | 43 |
-| sequence (15 to 17 ms, nominal, start-up and 30 mismatch runs) | 49 | 43 (stopped) to 264 | 182 |
-| switching | 5 | 29 (stopped) to 99 | 7 |
-| tracking | 2 | 120 to 127 | 4 |
-| controller_power (29.4 ms) | 1 | 297 | 5 |
-| model (10 ms of the extraction deck, block runs, the model) | 5 | 310 to 347 | 27 |
-| agreement (29.4 ms of the extraction deck, block runs, the model at typ) | 1 | 576 | 10 |
-| logic (Icarus) | 1 | 12 | 0.2 |
-| flow (OpenROAD, two threads) | 1 | 153 wall, about 500 CPU | 8 |
-| comparator_offset (30 samples at slow, extracted) | 30 | 14 to 34 | 13 |
-| comparator_timing, peak_detector (with 30 samples), peak_detector_startup, power_sense, bias_mirror | 51 | 0 to 18 | 8 |
-| faults: sense_inputs_swapped (model at five corners) and step_never_halves (logic) | | | about 27 |
-| signoff/zc_comparator.toml (DRC, LVS, extraction, offset_sigma, two faults) | | | 14 |
+| extraction (19.8 ms from the open circuit) | 5 | 690 to 740 | 60 |
+| sequence from reset (15 to 17 ms, sequence rows) | 10 | 458 to 540 | 83 |
+| sequence from the forced EXT and TR states (start-up rows) | 4 | 518 to 566 | 36 |
+| sequence from the settled open circuit (3.3 ms, 5 nominal and 30 mismatch runs) | 35 | 33 (stopped) to 225 | 110 |
+| switching | 5 | 213 to 266 | 19 |
+| tracking | 2 | 341 to 346 | 11 |
+| controller_power (19.8 ms) | 1 | 678 | 11 |
+| model (0.95 ms of the extraction deck, block runs, the model) | 5 | 650 to 701 | 56 |
+| agreement (0.95 ms fit at 2.2 V, the whole extraction deck, block runs, the model at typ) | 1 | 1,273 | 21 |
+| logic (Icarus) | 1 | 26 | 0.4 |
+| flow (OpenROAD, two threads) | 1 | 353 wall | 6 |
+| comparator_offset (30 samples at slow, extracted) | 30 | 23 to 57 | 19 |
+| comparator_timing, peak_detector (with 30 samples), peak_detector_startup, power_sense, bias_mirror | 51 | 0 to 50 | 17 |
+| faults: sense_inputs_swapped (model at five corners) and step_never_halves (logic) | | | 21 wall |
+| signoff/zc_comparator.toml (DRC, LVS, extraction, offset_sigma, two faults) | | | 8 wall |
 
-The model's own CPU is about 22 s a corner (`model/figures.py`: the 256-code sweeps at 52, 53 and 56 Hz, three 500-period searches a frequency, the 53 Hz case and the 17,000-period frequency step); the rest of the model bench is the 10 ms extraction run and the block runs (about 2.5 minutes of power-sense ladders over five seeds). The bench clock has tanh edges and one breakpoint after each rising edge, and the decks hold the step to 4 us. Switching events set the CPU: each phase-latch flip with its decode and drivers takes 600 to 1,200 time points.
+The model's own CPU is about 22 s a corner (`model/figures.py`: the 256-code sweeps at 52, 53 and 56 Hz, three 500-period searches a frequency, the 53 Hz case and the 17,000-period frequency step); the rest of the model bench is the 0.95 ms extraction run and the block runs (about 4 minutes of power-sense ladders over five seeds at this load). The bench clock has tanh edges and one breakpoint after each rising edge, and the decks hold the step to 4 us. Switching events set the CPU: each phase-latch flip with its decode and drivers takes 600 to 1,200 time points.
 
 Every row that is not met is on `signoff/pending` with its reason, and `doc/failures.md` keeps the design failures and each attempt at a missed limit.
 

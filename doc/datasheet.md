@@ -73,23 +73,23 @@ The search compares settled peaks. In the last OC of a window one sample-hold of
 
 ## Results
 
-The figures below come from the `.ci/run` of revision 2cdff1f on a clean clone (SIGNOFF OPEN for ssece with both failures on signoff/pending, SIGNOFF PASS for zc_comparator, 58.9 minutes and 383 CPU-minutes on 8 cores), as quoted in the README. Whole-circuit rows come from transistors with schematic blocks and the extracted comparator, comparator rows from the extracted comparator alone, block rows from the block's schematic, and model rows from the model with the parameters that the model bench measured at each corner.
+The figures below come from the `.ci/run` of revision 662a02a on a clean clone (exit 0, make test 212 passed, SIGNOFF OPEN for ssece (30 of 32 spec items; gate_stress and low_voltage_yield fail, both on signoff/pending; both planted faults caught) and SIGNOFF PASS for zc_comparator, 83.2 minutes and 502 CPU-minutes (29,925 s user and 190 s system by /usr/bin/time)), as quoted in the README. Whole-circuit rows come from transistors with schematic blocks and the extracted comparator, comparator rows from the extracted comparator alone, block rows from the block's schematic, and model rows from the model with the parameters that the model bench measured at each corner.
 
 | row | limit | typ | slow | slow_hot | slow_high | fast | source |
 |---|---|---|---|---|---|---|---|
 | efficiency_typ (%) | >= 75 at typ | 79.2 | | | | | whole circuit, extracted comparator |
 | efficiency (%) | >= 70 | 79.2 | 73.2 | 72.5 | 80.5 | 84.2 | whole circuit, extracted comparator |
-| zcc_residual (%) | <= 15 | 2.3 | 1.7 | 1.3 | 3.7 | 2.2 | whole circuit, extracted comparator |
+| zcc_residual (%) | <= 15 | 2.3 | 1.5 | 1.4 | 3.7 | 2.1 | whole circuit, extracted comparator |
 | offset_sigma (mV), 30 samples | <= 4 at slow | | 1.87 | | | | comparator, extracted |
 | sequence_typ, sequence (code 0, 64) | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | whole circuit, extracted comparator |
-| sc_duration (clocks), code 32 | <= 1 | 0.38 | 0.32 | 0.12 | 0.40 | 0.90 | whole circuit, extracted comparator |
-| low_voltage_yield, 30 samples | 1 at slow | | not met, 7 runs stop | | | | whole circuit, extracted comparator |
+| sc_duration (clocks), code 32, settled start | <= 1 | 0.29 | 0.16 | 0.31 | 0.29 | 0.21 | whole circuit, extracted comparator |
+| low_voltage_yield, 30 samples, settled start | 1 at slow | | not met, 6 runs stop | | | | whole circuit, extracted comparator |
 | tracking (case 1, 2) | 1 | 1, 1 | | | | | whole circuit, extracted comparator |
 | controller_power (uW) | <= 2 at typ | 1.06 | | | | | transistors (0.86 analog) and synthesized netlist (0.20 logic) |
 | calibration_52 (%) | >= 90 | 97.6 | 98.5 | 97.4 | 97.5 | 98.6 | model |
 | calibration_56 (%) | >= 90 | 99.99 | 99.96 | 99.99 | 99.99 | 99.96 | model |
 | sece_gain_52 | >= 1.3, stretch | 2.60 | 2.66 | 2.56 | 2.67 | 2.58 | model |
-| model_agreement (%) | <= 10 at typ | 0.90 | | | | | model against whole circuit |
+| model_agreement (%) | <= 10 at typ | 2.54 | | | | | model fitted at 2.2 V against the whole circuit at 2.8 V |
 | logic_bench (failures) | 0 | 0 | | | | | Icarus, RTL |
 | flow_violations, slack_slow, slack_fast | 0, >= 0 ns, >= 0 ns | 0, 0.252 ns, 0.092 ns | | | | | OpenROAD flow, 5 % derate |
 
@@ -104,7 +104,7 @@ Rows of the project's own configuration, from the same run:
 | zvc_delay (ns) | <= 20 | 12.1 | 14.7 | 14.5 | 14.5 | 17.1 | comparator, extracted |
 | zcc_error (mV) | -2 to 2 | 0.56 | 0.35 | 0.28 | 0.91 | 0.48 | comparator, extracted |
 | early_extraction_level (V) | 3.05 to 3.25 | 3.170 | 3.129 | 3.129 | 3.168 | 3.210 | peak detector, schematic |
-| early_extraction_level_mismatch (V), 30 samples | 3.05 to 3.25 | | | 3.111 to 3.149 | | | peak detector, schematic |
+| early_extraction_level_mismatch (V), 30 samples | 3.05 to 3.25 | | | 3.098 to 3.152 | | | peak detector, schematic |
 | pk_delay (ms), 2.9 V and 1.0 V peaks | <= 0.2 | 0.163 | 0.155 | 0.190 | 0.163 | 0.172 | peak detector, schematic |
 | pk_hold, pk_reset | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | peak detector, schematic |
 | peak_detector_power (nW) | <= 400 at typ | 349 | | | | | peak detector, schematic |
@@ -176,13 +176,13 @@ The ZVC/ZCC comparator is the drawn block (`layout/zc_comparator.py`, `make layo
 The items below are open on signoff/pending.
 
 - Gate stress is above the 3.3 V rating at two corners. At slow_high the stacked PMOS of the s0 set gate sees 4.01 V at the first clock edge after reset, and at fast M0 sees 3.59 V with pb below ground and its gate at vout (switching bench, third attempt). The other corners stay at 3.20 to 3.24 V.
-- The low-voltage yield is not met. In the `.ci/run` of 2cdff1f, 7 of the 30 mismatch runs of the sequence bench at slow stop with "timestep too small" (samples 5, 9, 16, 21, 27, 28 and 30), every one on the detector bandgap's PNP. The nominal runs complete at every corner. This is the third recorded attempt.
-- The whole `.ci/run` takes 383 CPU-minutes against the 200 that keep CI inside 120 minutes on two cores (README, CPU). The sequence bench alone takes about 200 CPU-minutes, and the switching events set the CPU.
+- The low-voltage yield is not met. From the settled open circuit at a 1.2 V peak, 6 of the 30 mismatch runs of the sequence bench at slow stop with "timestep too small" (samples 3, 5, 10, 13, 21 and 29, in the `.ci/run` of 662a02a), at the detector's slope trip or in the first EXT. Started from reset, some samples also stop at the first peak. The nominal runs complete at every corner. Half-latches on the detector's trip nodes (the fourth and fifth recorded attempts) moved the stops without removing them and are not in the circuit.
+- The whole `.ci/run` takes 502 CPU-minutes (83.2 minutes on 8 cores, revision 662a02a) against the 200 that keep CI inside 120 minutes on two cores (README, CPU). The sequence bench takes the largest share, and the switching events set the CPU.
 - The SC length follows the phase of the vibration against the clock, so two compared peaks at the same code can follow short circuits that differ by up to one clock. The model gives a decision error of 1.05 to 1.26 % of the divided peak at the 52 Hz optimum, above the 0.5 % static budget. Calibration still reaches 97 % of the optimum, and a prescaler restarted at SC entry is the planned fix.
 - The power sense's random offset is 1.36 to 1.73 mV sigma over five seeds (model bench), against a 1.5 mV budget, after its resize from 13 mV (doc/failures.md).
 - A step of the vibration frequency from 52 to 56 Hz lands inside the 1024-window hold, so the model takes about 16,500 periods to come back within 90 % of the new optimum.
 - M2 and M1N are driven from vout, so R(M2) moves with vout (about 1 ohm at fast and 1.7 ohm at slow), and their gates see vout plus the ZVC undershoot at 3.3 V. The lower fixed gate level is not built.
 - M3 turns on after M4's gate is sensed low, not from lx rising.
-- Over 30 mismatch samples of the peak detector at slow_hot, 21 give a pk delay outside 0.2 ms at 1.0 or 2.9 V peaks (peak detector bench, schematic). Auto-zeroing the slope mirror in SC is the planned fix.
-- Outside the sign-off (`make crossings` on revision e99ead3), the sequence bench at ss, 1.6 V and 0 C with best-case passives stops with "timestep too small" at 16.18 ms, near the second peak. Every block row met at the three crossed corners.
+- Over 30 mismatch samples of the peak detector at slow_hot, 19 to 21 give a pk delay outside 0.2 ms at 1.0 or 2.9 V peaks (peak detector bench, schematic). Auto-zeroing the slope mirror in SC is the planned fix.
+- Outside the sign-off (the commands of `make crossings` on the circuit of 662a02a), at ss, 1.6 V and 0 C with best-case passives the sequence bench stops with "timestep too small" at 16.18 ms from reset, and its operating point fails from the settled start. Every block row met at the three crossed corners, gate stress aside.
 - The 30-seed zcc_residual record at slow_high and fast (`make zcc-seeds`) has not been run.
