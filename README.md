@@ -117,7 +117,7 @@ The sequence bench's default start (start 3) runs at a reduced drive whose settl
 
 The table gives the seconds of each run of each bench in the `.ci/run` of revision 662a02a, read as the wall time of its run folder. Every ngspice run is single-threaded, so these are close to its CPU time at the load of that run, and the flow runs on two threads. That `.ci/run` took 502 CPU-minutes (29,925 s user and 190 s system by /usr/bin/time) and 83.2 minutes on 8 cores, with about six processes busy on average. It is far above the 200 CPU-minutes that the whole run should stay within (signoff/pending, ci-cpu_budget), so on a 2-core machine it would not finish inside CI's 120 minutes.
 
-The settled starts cut the simulated time: a low-voltage-yield or SC-length run covers 3.3 ms instead of 15 to 17 ms, the extraction and controller-power runs 19.8 ms instead of 29.4 ms, and the model bench's power-path run 0.95 ms instead of 10 ms. The CPU did not follow. The unchanged runs from reset took 458 to 540 s each, against about 250 s in the run of 2cdff1f (383 CPU-minutes, 58.9 minutes), so the cost per time point rose about twofold at the higher load of this run. The agreement bench now makes two transistor runs (the 0.95 ms fit at 2.2 V and the whole 2.8 V deck), and the swapped-sense fault reruns the model bench at five corners.
+The settled starts cut the simulated time: a low-voltage-yield or SC-length run covers 3.3 ms instead of 15 to 17 ms, the extraction and controller-power runs 19.8 ms instead of 29.4 ms, and the model bench's power-path run 0.95 ms instead of 10 ms. The CPU did not follow, because this machine is slower per time point. A run from reset at typ and code 64, whose deck did not change, takes the same 15,018 time points as before and 496 s of CPU here even with only one other run beside it (with the logic shell of the open-circuit start or with the plain logic image alike), 33 ms a point against the 20 ms that the review measured for the run of 549bf42 (372 CPU-minutes, 66.5 minutes). The agreement bench now makes two transistor runs (the 0.95 ms fit at 2.2 V and the whole 2.8 V deck), and the swapped-sense fault reruns the model bench at five corners.
 
 | bench | runs in the sign-off | seconds per run | sign-off total (min) |
 |---|---|---|---|

@@ -216,4 +216,4 @@ The NOR and NAND that make pk from above, fall and over were replaced by three h
 - Not kept. The stops come before the half-latch moves, where fall crosses the threshold of the first gate it drives, so a latch behind that gate cannot help. The NOR version stays. On the settled start it passes 24 of 30 samples at slow: samples 3, 5, 10, 13, 21 and 29 stop between 0.56 and 1.62 ms (sample 13 rerun with the detector's nodes saved stops at 0.5644 ms with fall at 0.56 V and rising at 0.3 V/us, w falling through 0.2 V, and quiet not yet moved). The row stays unmet on signoff/pending. The next step is the slope stage itself: fall must cross the gate threshold fast, which needs the slope comparator's own output stage to regenerate, not a stage after it.
 
 ## Sign-off CPU with the settled starts (fourth attempt)
-The yield and SC-length runs now start in the settled open circuit 0.6 ms before a 1.2 V peak and end in the next OC (3.3 ms instead of 15 to 17 ms), the extraction and controller-power runs start 0.6 ms before their first peak (19.8 ms instead of 29.4 ms), and the model bench fits the power path on 0.95 ms instead of 10 ms. A settled run costs about 5,000 time points, of which the first EXT and TR take about 2,100 and the 33 clock edges of the SC about 1,400. The `.ci/run` of 662a02a still took 502 CPU-minutes and 83.2 minutes on 8 cores. The runs from reset, whose decks did not change, took 458 to 566 s each against about 250 s in the run of 2cdff1f, so the cost per time point rose at this run's higher load (about six busy processes on average), and the agreement bench gained a second transistor run. Not met. What is left is the cost per event: fewer gate stages between the phase latches and the drivers, and a slope trip that survives a looser tolerance.
+The yield and SC-length runs now start in the settled open circuit 0.6 ms before a 1.2 V peak and end in the next OC (3.3 ms instead of 15 to 17 ms), the extraction and controller-power runs start 0.6 ms before their first peak (19.8 ms instead of 29.4 ms), and the model bench fits the power path on 0.95 ms instead of 10 ms. A settled run costs about 5,000 time points, of which the first EXT and TR take about 2,100 and the 33 clock edges of the SC about 1,400. The `.ci/run` of 662a02a still took 502 CPU-minutes and 83.2 minutes on 8 cores. The machine of that run is slower per time point: a run from reset at typ and code 64, whose deck did not change, takes the same 15,018 time points and 496 s of CPU with one other run beside it, 33 ms a point against the 20 ms measured on the revision before (the logic shell of the open-circuit start makes no difference, 496 s against 497 s with the plain logic image). The agreement bench also gained a second transistor run. Not met. What is left is the cost per event: fewer gate stages between the phase latches and the drivers, and a slope trip that survives a looser tolerance.
