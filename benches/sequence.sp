@@ -1,4 +1,4 @@
-sequence: phase order and short-circuit length from reset and from forced latch states, 52 Hz
+sequence: phase order and short-circuit length from reset, from forced latch states and from the settled open circuit, 52 Hz
 .include benches/board.inc
 .include benches/harvester_conditions.inc
 .include ip/ssece_logic.spice
