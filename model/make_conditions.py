@@ -19,10 +19,16 @@ def optimum_code(harvester):
     return max(range(max(0, coarse - 3), min(255, coarse + 3) + 1), key=harvester.power)
 
 
-def start_lines(name, harvester, code, amplitude):
-    state, peak, half_period = harvester.steady_state(code)
+def scaled(state, amplitude):
+    """The state with its mechanical and piezo parts scaled to the drive amplitude."""
     state = state.copy()
     state[:3] *= amplitude
+    return state
+
+
+def start_lines(name, harvester, code, amplitude):
+    state, peak, half_period = harvester.steady_state(code)
+    state = scaled(state, amplitude)
     return [
         f"* {name}: code {code}, {harvester.frequency:g} Hz, settled peak {peak * amplitude:.4f} V",
         f".param {name}_amp={amplitude:.6g} {name}_freq={harvester.frequency:g}"
@@ -35,8 +41,7 @@ def start_lines(name, harvester, code, amplitude):
 def approach_lines(name, harvester, code, amplitude):
     state, first_peak, first_time = harvester.approach(code, FIRST_PEAK_SHARE)
     _, _, half_period = harvester.steady_state(code)
-    state = state.copy()
-    state[:3] *= amplitude
+    state = scaled(state, amplitude)
     return [
         f"* {name}: code {code}, {harvester.frequency:g} Hz, first peak {first_peak * amplitude:.4f} V"
         f" at {first_time * 1e3:.3f} ms",
@@ -48,8 +53,7 @@ def approach_lines(name, harvester, code, amplitude):
 
 def settled_lines(name, harvester, code, amplitude):
     state, peak, half_period = harvester.before_peak(code, LEAD)
-    state = state.copy()
-    state[:3] *= amplitude
+    state = scaled(state, amplitude)
     return [
         f"* {name}: code {code}, {harvester.frequency:g} Hz, settled peak {peak * amplitude:.4f} V,"
         f" {LEAD * 1e3:g} ms before it",
@@ -88,7 +92,7 @@ def main(output):
         lines += approach_lines(f"approach_c{code}", unit, code, rated)
     lines += [
         "* Open-circuit starts: the settled orbit shortly before a peak, with the piezo charged to",
-        f"* vp, which the bench steps in over the first microseconds; low drive for a {LOW_PEAK:g} V peak.",
+        f"* vp, which the bench steps in over its first 100 us; low drive for a {LOW_PEAK:g} V peak.",
     ]
     for code in (0, 32, 64):
         _, low_unit_peak, _ = unit.steady_state(code)
