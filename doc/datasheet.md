@@ -32,7 +32,7 @@ The analog blocks are hand-written SPICE subcircuits in `ip/`, and the top `ip/s
 | rst_n | input | vcore | reset, active low |
 | search_en | input | vcore | 1 runs the search, 0 holds code_in |
 | code_in[7:0] | input | vcore | fixed code while search_en is low |
-| window_sel[1:0] | input | vcore | search window of 1, 4, 8 or 16 vibration periods (0 to 3) |
+| window_sel[1:0] | input | vcore | search window of 1, 4, 8 or 16 vibration periods (0 to 3), specified at 16 (3) |
 | code[7:0] | output | vcore | code in use |
 
 Internal nets between the blocks (vrec, zc, pk, sc_done, in_sc, cmp_en, pd_arm, up and the power-sense controls) are not pins. Each block's ports are on its subcircuit line in `ip/`.
@@ -69,7 +69,7 @@ Each half-cycle runs four phases.
 - In EXT the piezo is emptied through the nvc, M1 and M1N into the inductor. At ZVC the blanked comparator output turns M2 on and M1N and M4 off ahead of the phase latch.
 - In TR the inductor is emptied into the storage through M3 until the comparator sees the current reach zero.
 
-The search compares settled peaks. In the last OC of a window one sample-hold of the power sense tracks the peak, and in the first clock of the next SC the sense comparator is strobed twice against the other hold, with its inputs swapped between the strobes. Both strobes must agree for the window to count as better. The search starts at code 0 going up with a step of 64. A worse window reverses the direction and halves the step, down to 1, and a move that would cross 0 or 255 reverses, halves and moves inward in the same decision. A window with an interval over 340 clocks between SC entries (a skipped peak) counts as worse. After four reversals at step 1 the code is held for 1024 windows and the search restarts at step 8. The default window is 16 periods (308 ms at 52 Hz), because only settled peaks give the right sign.
+The search compares settled peaks. In the last OC of a window one sample-hold of the power sense tracks the peak, and in the first clock of the next SC the sense comparator is strobed twice against the other hold, with its inputs swapped between the strobes. Both strobes must agree for the window to count as better. The search starts at code 0 going up with a step of 64. A worse window reverses the direction and halves the step, down to 1, and a move that would cross 0 or 255 reverses, halves and moves inward in the same decision. A window with an interval over 340 clocks between SC entries (a skipped peak) counts as worse. After four reversals at step 1 the code is held for 1024 windows and the search restarts at step 8. The search is specified with 16-period windows (window_sel = 3, 308 ms at 52 Hz), because only settled peaks give the right sign. With 1-period windows it was seen to hold a code far below the optimum.
 
 ## Results
 
