@@ -8,7 +8,7 @@ include mk/layout.mk
 include mk/flow.mk
 include mk/datasheet.mk
 
-.PHONY: all main sim test signoff crossings conditions clean
+.PHONY: all main sim test signoff crossings offset-bias conditions clean
 
 all: rtl layout
 
@@ -39,6 +39,11 @@ crossings: rtl layout
 	signoff sim mk/crossings.toml switching comparator_timing peak_detector power_sense bias_mirror \
 	  --corner $(CROSSED) --samples 0 --out build/crossings/blocks -j $(shell nproc) || status=1; \
 	exit $$status
+
+# comparator offset over 100 mismatch samples at slow with ib from bias_mirror, outside the sign-off
+offset-bias: layout
+	signoff sim mk/offset_bias.toml comparator_offset_bias --corner slow --samples 100 \
+	  --out build/offset_bias -j $(shell nproc)
 
 # settled harvester states and drive levels for the benches (takes about a minute)
 conditions:

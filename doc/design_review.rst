@@ -203,8 +203,8 @@ The signed-off circuit was read netlist by netlist against the specification, it
    * - 22
      - Comparator sample 26 at slow has a ZVC threshold of -52.0 mV and a ZCC offset of -7.87 mV, a 12 sigma outlier that takes the residual at slow_high to 23 to 30 %.
      - high
-     - Not built: the device behind it is not found yet, and R(M2) is not held at its 1.6 V value.
-     - Not covered. The 30-seed residual record is listed in signoff/pending (model-zcc_residual_seeds).
+     - A higher tail current took the input pair out of saturation at 1.6 V. Halved load resistors and long tail mirrors give 0.96 mV ZVC sigma, extracted. R(M2) is not held at its 1.6 V value.
+     - comparator_offset, rows offset_sigma and offset_sigma_zvc. The 30-seed residual record is listed in signoff/pending (model-zcc_residual_seeds).
    * - 23
      - The decks tie the storage to the die without a package, so the ringing of vout at M3's turn-off is not seen.
      - medium

@@ -7,22 +7,28 @@ XMENN en_b en gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u p
 
 * BIAS CHAIN
 * The ib diode is cut from the mirror while en is low, so the 50 nA stops too and the idle current is leakage only.
-XMIBD bias_p bias_p vout vout sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The stage-1 tail sets the ZVC offset, so its mirrors run long and near strong inversion
+* for a low gm/Id. bias_p only slews on 50 nA, so its gate area stays as before.
+XMIBD bias_p bias_p vout vout sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIBS bias_p en ib gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIBU bias_p en vout vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ib is grounded while cut off, so the bias mirror's output never floats
 XMIBG ib en_b gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBP bias_n bias_p vout vout sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 1 uA
-XMBND bias_n bias_n gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBP bias_n bias_p vout vout sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 1 uA
+XMBND bias_n bias_n gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBNL bias_n en_b gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBN bias_c bias_n gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA
+XMBN bias_c bias_n gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 uA
 XMBCD bias_c bias_c vout vout sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBCU bias_c en vout vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * second and third stage bias, late
-* bias_n runs at 1 uA per um so the gates on bias_late stay small and charge within the delay.
+* Stages 2 and 3 have their own short diode, so the long tail mirror above does not set their L.
+* bias_m runs at 1 uA per um so the gates on bias_late stay small and charge within the delay.
+XMBMP bias_m bias_c vout vout sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 uA
+XMBMD bias_m bias_m gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBML bias_m en_b gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * The RC holds the later stages off for about 300 ns after en rises to avoid a zc pulse while stage1 settles.
-XRDELAY bias_n bias_late gnd rhigh w=0.5u l=200u
+XRDELAY bias_m bias_late gnd rhigh w=0.5u l=120u
 XCDELAY bias_late gnd cap_cmim w=12u l=12u
 
 * FIRST STAGE
@@ -30,15 +36,15 @@ XMTAIL tail bias_c vout vout sg13_hv_pmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps
 * Input pair wells sit on vout. The body effect lifts the tail and leaves drain headroom for the loads at 1.6 V.
 XMINP load_gate vx tail vout sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; 80 um2 each for the offset, short and wide for a high gm/Id, so the pair steers on less overdrive
 XMINN stage1 gnd tail vout sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XMLD load_gate load_gate source_left gnd sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; wide for a low Vgs, which leaves the pair drain headroom at 1.6 V
-XMLM stage1 load_gate source_right gnd sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMLD load_gate load_gate source_left gnd sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 40 um2 each, the largest offset term; wide for a low Vgs at 1.6 V
+XMLM stage1 load_gate source_right gnd sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * load resistors
-* About 16 kohm keeps load_gate low enough for the input pair to stay saturated at 1.6 V, ss and 0 C.
-* The loads are drawn wide because rhigh mismatch was the second largest offset term.
-XRLEFT source_left dummy_left gnd rhigh w=4u l=48u
-XRRIGHT source_right offset_node gnd rhigh w=4u l=48u
-XROFFSET offset_node gnd gnd rhigh w=4u l=12u ; about -16 mV ZVC offset with the boost on
+* About 8 kohm keeps the input pair saturated at 1.6 V up to about 1.6 times the nominal tail
+* current at ss and 0 C, and 1.4 times at 70 C. Past that the ZVC offset runs away with the current.
+XRLEFT source_left dummy_left gnd rhigh w=4u l=24u
+XRRIGHT source_right offset_node gnd rhigh w=4u l=24u
+XROFFSET offset_node gnd gnd rhigh w=4u l=8u ; about -14 mV ZVC offset with the boost on
 * zc high shorts XROFFSET, and the always-on XMSWD matches the on-resistance of XMSW on the other side.
 XMSW offset_node zc gnd gnd sg13_hv_nmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMSWD dummy_left vout gnd gnd sg13_hv_nmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u

@@ -149,7 +149,7 @@ special = {
 # ROW
 # Clusters follow the signal path, so the fast nets stay short.
 ORDER = [
-    "XMENP", "XMENN", "XMIBD", "XMIBS", "XMIBU", "XMIBG", "XMBP", "XMBND", "XMBNL", "XMBN", "XMBCD", "XMBCU", "XRDELAY",
+    "XMENP", "XMENN", "XMIBD", "XMIBS", "XMIBU", "XMIBG", "XMBP", "XMBND", "XMBNL", "XMBN", "XMBCD", "XMBCU", "XMBMP", "XMBMD", "XMBML", "XRDELAY",
     "LOADS", "XROFFSET", "XMSW", "XMSWD", "XMDET", "XMDCAS", "XMDEN", "XMDIN", "XMDPU", "XMDIP",
     "XMTAILB", "XMTAILS", "XMTAIL", "PAIR1", "XMLD", "XMLM", "XRCLAMP", "PAIR2", "XMT2", "XMT2S", "XMT2B",
     "XMM2D", "XMM2", "XMS2U", "XMS3", "XRCLAMP2", "XMS3N", "XMS3S", "XMS3B", "XMS3L", "XMB1N", "XMB2N", "XMB1P", "XMB2P",

@@ -158,7 +158,9 @@ The model has a command-line entry for other harvesters and vibration profiles. 
 ```
 python3 -m model.cli --parameters tests/cases/model_params_typ.json \
   --profile tests/cases/model_profile_step.csv --out build/profile.csv --k2 0.21 --q 25 --cp 24e-9 --resonance 51
-``` `make crossings` runs the shortest bench of every block and of the whole circuit at three crossed corners (mk/crossings.toml), outside the sign-off. `make conditions` regenerates `benches/harvester_conditions.inc` (settled harvester states and drive levels) from the model in `model/` in about two minutes. `make layout-png` redraws the layout picture.
+```
+
+`make crossings` runs the shortest bench of every block and of the whole circuit at three crossed corners (mk/crossings.toml), outside the sign-off. `make offset-bias` runs the comparator's offset bench over 100 mismatch samples at slow with ib fed from bias_mirror, as the top level feeds it (mk/offset_bias.toml, about 45 CPU-minutes), also outside the sign-off. `make conditions` regenerates `benches/harvester_conditions.inc` (settled harvester states and drive levels) from the model in `model/` in about two minutes. `make layout-png` redraws the layout picture.
 
 ## Layout of the tree
 

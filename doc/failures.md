@@ -217,3 +217,11 @@ The NOR and NAND that make pk from above, fall and over were replaced by three h
 
 ## Sign-off CPU with the settled starts (fourth attempt)
 The yield and SC-length runs now start in the settled open circuit 0.6 ms before a 1.2 V peak and end in the next OC (3.3 ms instead of 15 to 17 ms), the extraction and controller-power runs start 0.6 ms before their first peak (19.8 ms instead of 29.4 ms), and the model bench fits the power path on 0.95 ms instead of 10 ms. A settled run costs about 5,000 time points, of which the first EXT and TR take about 2,100 and the 33 clock edges of the SC about 1,400. The `.ci/run` of 662a02a still took 502 CPU-minutes and 83.2 minutes on 8 cores. The machine of that run is slower per time point: a run from reset at typ and code 64, whose deck did not change, takes the same 15,018 time points and 496 s of CPU with one other run beside it, 33 ms a point against the 20 ms measured on the revision before (the logic shell of the open-circuit start makes no difference, 496 s against 497 s with the plain logic image). The agreement bench also gained a second transistor run. Not met. What is left is the cost per event: fewer gate stages between the phase latches and the drivers, and a slope trip that survives a looser tolerance.
+
+## ZVC threshold spread with the tail current (zc_comparator)
+The comparator_offset bench at slow gave a ZVC threshold sigma of 7.30 mV over samples 1 to 30 on the extracted comparator (mean -17.6 mV), against the 4 mV of offset_sigma_zvc, and 4.50 mV on the schematic. Sample 26 tripped at -52.0 mV in ZVC mode and -7.87 mV in ZCC mode.
+- Cause, headroom: at 1.6 V the input pair's drain sat only about 0.15 V below the tail at the trip (operating point at vx = -16 mV, ss, 0 C: tail 1.09 V, load_gate 0.94 V). With ib swept on the nominal schematic the threshold read -11.6, -13.5, -16.2, -22.4 and -52.3 mV at 30, 40, 50, 60 and 75 nA, and the ZCC offset -5.5 mV at 75 nA. Above about 1.2 times the nominal tail the pair leaves saturation and both offsets run away, which gives every distribution its long tail.
+- Cause, tail spread: the tail reached XMTAIL through 1 um2 mirrors in weak inversion. In sample 26 XMBN has -16.5 mV of threshold shift (read with `show` of every device's delvto in that sample's run), so its tail current was well into the region above. With only the bias chain mismatched, XMBND and XMBN gave 1.58 mV and XMIBD and XMBP 1.02 mV of ZVC sigma (30 samples, schematic, 8 kohm loads).
+- Fix: load resistors of 24 um (about 8 kohm) with XROFFSET at 8 um and loads at 20u/2u, so the pair stays saturated up to about 1.6 times the nominal tail at slow and 1.4 times at slow_hot. The tail mirrors run long and near strong inversion (XMIBD 0.5u/2u, XMBP 12u/2u, XMBND and XMBN 2u/4u), and stages 2 and 3 take their bias from a 1u/1u diode of their own (XMBMP, XMBMD), because their 1 um mirrors lost a third of their current from the long diode. XRDELAY is 120 um, since bias_m starts after bias_c.
+- Result: 0.96 mV ZVC and 0.81 mV ZCC sigma over 30 samples on the extracted layout (signoff run of signoff/zc_comparator.toml), 1.43 mV and 1.16 mV over 100 samples of the extracted layout with ib from bias_mirror (make offset-bias). In a transient of the comparator alone from en rising (schematic, ib from bias_mirror, typ, slow and fast), the tail current settles within 2 % 1.7 to 2.3 us after en instead of 2.2 to 2.4 us. The extracted ZVC delay at fast is 18.1 ns against 17.1 ns before, because the tail current there is 8 % lower.
+- Trials not kept (schematic): loads at 40u/1u (ZVC delay 17.1 ns at slow_high and fast before extraction); tail mirrors at 4u/4u with stages 2 and 3 still on their diode (stage-2 current a third lower); an input pair at 40u/4u (19.8 ns at fast); XMBP at 13u (1.2 ns faster at fast, but the pair leaves saturation at 1.3 times the tail at slow_hot).
