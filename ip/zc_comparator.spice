@@ -8,7 +8,7 @@ XMENN en_b en gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * BIAS CHAIN
 * The ib diode is cut from the mirror while en is low, so the 50 nA stops too and the idle current is leakage only.
 * The stage-1 tail sets the ZVC offset, so its mirrors run long and near strong inversion
-* for a low gm/Id. bias_p only slews on 50 nA, so its gate area stays as before.
+* for a low gm/Id. bias_p slews on 50 nA alone, so it carries no more than about 30 um2 of gate.
 XMIBD bias_p bias_p vout vout sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIBS bias_p en ib gnd sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIBU bias_p en vout vout sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

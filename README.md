@@ -23,23 +23,24 @@ In EXT the piezo is emptied through the nvc, M1 (16 mm PMOS) and M1N (8 mm NMOS)
 
 ## Results
 
-The figures below come from the `.ci/run` of revision 662a02a on a clean clone with ../shared beside it (8 cores): exit 0, make test 212 passed, SIGNOFF OPEN for ssece (30 of 32 spec items; gate_stress and low_voltage_yield fail, both on signoff/pending; both planted faults caught) and SIGNOFF PASS for zc_comparator, 83.2 minutes and 502 CPU-minutes (29,925 s user and 190 s system by /usr/bin/time). The model figures come from the model with the parameters that the model bench measured at each corner in that run. The drawn comparator is simulated from its extracted netlist and every other block from its schematic. A dash marks a corner where the row is not set.
+The figures below come from the `.ci/run` of revision c09784d on a clean clone with ../shared beside it (8 cores): exit 0, make test 212 passed, SIGNOFF OPEN for ssece (31 of 33 spec items; gate_stress and low_voltage_yield fail, both on signoff/pending; both planted faults caught) and SIGNOFF PASS for zc_comparator, 74.6 minutes and 444 CPU-minutes (26,456 s user and 168 s system by /usr/bin/time). The model figures come from the model with the parameters that the model bench measured at each corner in that run. The drawn comparator is simulated from its extracted netlist and every other block from its schematic. A dash marks a corner where the row is not set.
 
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
 | efficiency_typ (%) | >= 75 at typ | 79.2 | | | | |
 | efficiency (%) | >= 70 | 79.2 | 73.2 | 72.5 | 80.5 | 84.2 |
-| zcc_residual (%) | <= 15 | 2.3 | 1.5 | 1.4 | 3.7 | 2.1 |
-| offset_sigma (mV), extracted | <= 4, 30 samples at slow | | 1.87 | | | |
+| zcc_residual (%) | <= 15 | 2.2 | 1.9 | 1.7 | 3.6 | 1.5 |
+| offset_sigma (mV), ZCC mode, extracted | <= 4, 30 samples at slow | | 0.81 | | | |
+| offset_sigma_zvc (mV), ZVC threshold, extracted | <= 4, 30 samples at slow | | 0.96 | | | |
 | sequence_typ, sequence (code 0, 64) | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | sc_duration (clocks), code 32, settled start | <= 1 | 0.29 | 0.16 | 0.31 | 0.29 | 0.21 |
-| low_voltage_yield, settled start at a 1.2 V peak | 1 in 30 of 30 samples at slow | | fails: samples 3, 5, 10, 13, 21 and 29 stop at the detector's trip or the first EXT | | | |
+| low_voltage_yield, settled start at a 1.2 V peak | 1 in 30 of 30 samples at slow | | fails: samples 4, 5, 6, 17, 19 and 23 stop at 0.93 to 1.55 ms | | | |
 | tracking (case 1, 2) | 1 | 1, 1 (160 and 208) | | | | |
 | controller_power (uW) | <= 2 at typ | 1.06 | | | | |
-| calibration_52 (%), model | >= 90 | 97.6 | 98.5 | 97.4 | 97.5 | 98.6 |
+| calibration_52 (%), model | >= 90 | 97.6 | 98.1 | 97.4 | 97.5 | 98.6 |
 | calibration_56 (%), model | >= 90 | 99.99 | 99.96 | 99.99 | 99.99 | 99.96 |
-| sece_gain_52, model (stretch) | >= 1.3 | 2.60 | 2.66 | 2.56 | 2.67 | 2.58 |
-| model_agreement (%), energy per cycle at code 64, fitted at 2.2 V | <= 10 at typ | 2.54 | | | | |
+| sece_gain_52, model (stretch) | >= 1.3 | 2.60 | 2.62 | 2.56 | 2.67 | 2.58 |
+| model_agreement (%), energy per cycle at code 64, fitted at 2.2 V | <= 10 at typ | 2.55 | | | | |
 | logic_bench (failures) | 0 | 0 | | | | |
 | flow_violations, slack_slow (ns), slack_fast (ns) | 0, >= 0, >= 0 | 0, 0.252, 0.092 | | | | |
 
@@ -50,11 +51,11 @@ Rows of the project's own configuration:
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
 | gate_stress (V), every sg13_hv device | <= 3.3 | 3.20 | 3.24 | 3.21 | 4.01 | 3.59 |
-| zvc_chain (ns), ZVC to M2 on and M1N, M4 off | <= 40 | 29.0 | 26.4 | 29.0 | 31.9 | 31.0 |
+| zvc_chain (ns), ZVC to M2 on and M1N, M4 off | <= 40 | 29.1 | 25.6 | 28.7 | 32.5 | 29.2 |
 | startup (forced EXT, forced TR, code 64) | 1 | 1, 1 | 1, 1 | - | - | - |
 | startup_current (mA) | <= 10 | 0.0004, 0.50 | 0.0005, 0.43 | - | - | - |
-| zvc_delay (ns), comparator alone, extracted | <= 20 | 12.1 | 14.7 | 14.5 | 14.5 | 17.1 |
-| zcc_error (mV), extracted | -2 to 2 | 0.56 | 0.35 | 0.28 | 0.91 | 0.48 |
+| zvc_delay (ns), comparator alone, extracted | <= 20 | 11.2 | 12.4 | 12.5 | 15.1 | 18.1 |
+| zcc_error (mV), extracted | -2 to 2 | 0.53 | 0.53 | 0.51 | 0.90 | 0.30 |
 | early_extraction_level (V) | 3.05 to 3.25 | 3.170 | 3.129 | 3.129 | 3.168 | 3.210 |
 | early_extraction_level_mismatch (V), 30 samples | 3.05 to 3.25 | - | - | 3.098 to 3.152 | - | - |
 | pk_delay (ms), 2.9 V and 1.0 V peaks | <= 0.2 | 0.163 | 0.155 | 0.190 | 0.163 | 0.172 |
@@ -66,46 +67,46 @@ Rows of the project's own configuration:
 
 The gate stress is the worst |Vgs| or |Vgd| over every sg13_hv device, read at the device terminals. The worst devices are the stacked PMOS of the s0 set gate at the first clock edge after reset (slow_high) and M0 with pb below ground (fast), and the other corners stay below 3.3 V. M3's drain junction is forward-biased by 1.18 V at slow and slow_hot between M4 off and M3 on, and the nvc's NMOS by about 0.5 V elsewhere.
 
-The zc_comparator configuration (kind analog) passes DRC with zero errors, LVS, extraction and its offset_sigma row (1.87 mV on the extracted layout), and catches both planted faults (SIGNOFF PASS in the same `.ci/run`, about 8 minutes of wall time).
+The zc_comparator configuration (kind analog) passes DRC with zero errors, LVS, extraction and its two offset rows on the extracted layout, and catches both planted faults (SIGNOFF PASS in the same `.ci/run`, about 11 minutes of wall time). Over those 30 samples at slow the ZCC offset spans -1.90 to 1.43 mV and the ZVC threshold -16.0 to -12.6 mV, with ib from an ideal 50 nA source. With ib fed from bias_mirror as in the top level (`make offset-bias`, 100 samples, extracted, run on revision c09784d outside the sign-off) the sigmas are 1.16 mV (ZCC) and 1.43 mV (ZVC), the ZVC threshold spanning -17.7 to -10.6 mV. Without mismatch the extracted comparator's ZVC threshold is -12.5 mV (fast) to -15.9 mV (slow_high) over the five corners (signoff sim of comparator_offset with no samples, same circuit).
 
 Where the energy goes, as shares of the piezo energy at the peak (extraction bench, the lower of the two half-cycles, `loss_*_pct`):
 
 | loss (%) | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|
-| charge left on Cp | 3.2 | 3.9 | 3.0 | 4.3 | 2.3 |
-| nvc | 7.3 | 7.9 | 8.5 | 7.6 | 6.9 |
+| charge left on Cp | 3.1 | 3.9 | 3.0 | 4.2 | 2.3 |
+| nvc | 7.3 | 7.8 | 8.5 | 7.6 | 6.9 |
 | M1, M1N | 0.5, 0.2 | 1.2, 0.5 | 1.3, 0.4 | 0.3, 0.2 | 0.2, 0.2 |
 | M4 | 0.7 | 0.8 | 1.1 | 1.1 | 1.8 |
 | inductor in EXT, in TR | 5.2, 2.6 | 5.0, 3.7 | 5.1, 3.7 | 5.1, 2.0 | 5.5, 2.1 |
-| M2, M3 | 0.8, 0.9 | 1.8, 1.9 | 2.3, 2.2 | 0.5, 1.1 | 0.5, 1.5 |
-| balance | -0.5 | 0.1 | 0.0 | -2.5 | -5.3 |
+| M2, M3 | 0.8, 0.9 | 1.8, 1.9 | 2.3, 2.2 | 0.5, 1.1 | 0.5, 1.6 |
+| balance | -0.5 | 0.1 | 0.0 | -2.5 | -5.4 |
 
 The balance closes the table. It holds M3's leakage over the half-cycle, and it goes negative where M3's well diode carries part of the transfer during the dead times, which the efficiency (energy through M3's channel) does not count. The residual on Cp is measured at the end of TR, after the nvc has drained it into the held vrec.
 
-Tracking case 1 ends at code 160 and case 2 at 208 (holds 0.372 V newer against 0.333 V older, and 0.309 V against 0.466 V). Other figures of the same runs: the residual on Cp is 0.41 V (fast) to 0.56 V (slow_high), the inductor peaks near 26.5 mA, the highest vrec is 2.79 V, and the early-extraction reference draws most of the peak detector's 349 nW. The controller power is 0.86 uW analog and 0.20 uW logic; the logic synthesizes to 474 kit cells (`rtl/logic_power.sh`), twice the 100 nW of the plan's budget, mostly the clock pins of its 68 flops.
+Tracking case 1 ends at code 160 and case 2 at 208 (holds 0.371 V newer against 0.333 V older, and 0.310 V against 0.465 V). Other figures of the same runs: the residual on Cp is 0.41 V (fast) to 0.56 V (slow_high), the inductor peaks near 26.5 mA, the highest vrec is 2.79 V, and the early-extraction reference draws most of the peak detector's 349 nW. The controller power is 0.86 uW analog and 0.20 uW logic; the logic synthesizes to 474 kit cells (`rtl/logic_power.sh`), twice the 100 nW of the plan's budget, mostly the clock pins of its 68 flops.
 
 The model bench measures the model's parameters at each corner and then runs the model (`benches/model_bench.py`). The power path's parameters come from the whole-circuit extraction deck at the corner, cut 0.95 ms after its open-circuit start, just after the first transfer: the residual on Cp at the ZVC, the EXT and TR path resistances that give the same energies, R(M2) and the comparator's delay and offset as seen through the phase latches. Block runs give the rest: the switch network's leakage from vrec at 2.8 V in OC, the detector bench's early-extraction level and pk delay, and three power-sense decks (the divider ratio and the droop of both holds over a 308 ms window, the decision on a ladder of preset hold differences in both orders at the nominal corner and over five mismatch seeds, and the input noise from .noise, an estimate). The calibration rows take the worst of the nominal sense offset and +-3 sigma.
 
 | figure (model bench) | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|
 | optimum code at 52 Hz, 56 Hz | 185, 108 | 185, 108 | 185, 107 | 185, 108 | 185, 108 |
-| code after 500 periods from code 0, 52 Hz | 177 | 184 | 176 | 177 | 180 |
-| decision error from the SC's clock quantization (% of the divided peak, budget 0.5) | 1.07 | 1.26 | 1.05 | 1.21 | 1.07 |
-| dither at convergence (codes, % of power) | 3, 3.0 | 3, 0.2 | 3, 3.2 | 3, 3.1 | 4, 2.4 |
-| 53 Hz at a 3.0 V steady peak: highest pk (V), collapse | 3.02, no | 3.02, no | 3.02, no | 3.02, no | 3.21, no |
-| 52 to 56 Hz step: periods back within 90 % | 16,466 | 16,508 | 16,477 | 16,466 | 16,524 |
+| code after 500 periods from code 0, 52 Hz | 177 | 178 | 176 | 177 | 180 |
+| decision error from the SC's clock quantization (% of the divided peak, budget 0.5) | 1.07 | 1.07 | 1.05 | 1.21 | 1.07 |
+| dither at convergence (codes, % of power) | 3, 3.0 | 4, 2.5 | 3, 3.2 | 3, 3.1 | 4, 2.4 |
+| 53 Hz at a 3.0 V steady peak: highest pk (V), collapse | 3.02, no | 3.02, no | 3.02, no | 3.02, no | 3.02, no |
+| 52 to 56 Hz step: periods back within 90 % | 16,466 | 16,469 | 16,477 | 16,466 | 16,524 |
 | energy per cycle, code 64, 52 Hz (nJ) | 144.4 | 134.1 | 132.0 | 144.9 | 148.0 |
 | residual at the ZVC (V) | 0.70 | 0.76 | 0.73 | 0.75 | 0.62 |
-| EXT, TR path resistance besides the inductor (ohm) | 4.7, 2.4 | 6.3, 4.5 | 6.8, 5.4 | 4.8, 1.9 | 4.4, 1.7 |
+| EXT, TR path resistance besides the inductor (ohm) | 4.7, 2.4 | 6.3, 4.5 | 6.8, 5.4 | 4.9, 1.9 | 4.3, 1.7 |
 | R(M2) (ohm) | 1.39 | 2.28 | 2.95 | 1.12 | 1.25 |
-| comparator and latch delay (ns), offset (mV) | 26.9, -1.22 | 21.2, -1.14 | 23.0, -1.37 | 31.8, -1.57 | 32.2, -1.25 |
-| OC leakage from vrec (nS) | 1.1 | 12.6 | 4.3 | 0.26 | 57.9 |
+| comparator and latch delay (ns), offset (mV) | 27.1, -1.19 | 20.4, -1.36 | 22.6, -1.63 | 32.6, -1.58 | 29.8, -1.03 |
+| OC leakage from vrec (nS) | 1.1 | 0.26 | 4.3 | 0.26 | 57.9 |
 | sense offset, nominal and sigma over 5 seeds (mV) | 0.13, 1.52 | 0.13, 1.36 | 0.13, 1.73 | 0.13, 1.36 | -0.13, 1.73 |
 | sense noise per strobe (uV rms, .noise estimate) | 10.1 | 10.1 | 12.3 | 8.6 | 10.6 |
 
-The frequency step takes that long because the step lands inside the 1024-window hold, which the search serves out before it searches again (about 1,000 windows of 16 periods). The agreement bench fits the path parameters on the same 0.95 ms cut at a 2.2 V peak and compares the model's energy per cycle at the rated 2.8 V peak with the whole extraction deck, a run the model was not fitted on. Its two half-cycles differ by 2.7 % at typ (the first starts from the model's ideal orbit), so the bench adds both rather than doubling one, and prints the difference (half_cycle_change_pct). The EXT resistance fitted at 2.2 V is 6.3 ohm against 4.7 ohm at 2.8 V, which accounts for most of the model's shortfall. The leakage at slow comes from a 200 us run after the operating point and is higher than at slow_hot (12.6 nS in this run, 21.0 nS in the run of 2cdff1f), which we have not explained. At fast the highest pk of the 53 Hz case is now the early-extraction level (3.21 V), where it was 3.02 V in the run of 2cdff1f with nearly the same parameters; the amplitude does not collapse, and we have not traced which parameter moved it. The datasheet is `doc/datasheet.md`.
+The frequency step takes that long because the step lands inside the 1024-window hold, which the search serves out before it searches again (about 1,000 windows of 16 periods). The agreement bench fits the path parameters on the same 0.95 ms cut at a 2.2 V peak and compares the model's energy per cycle at the rated 2.8 V peak with the whole extraction deck, a run the model was not fitted on. Its two half-cycles differ by 2.7 % at typ (the first starts from the model's ideal orbit), so the bench adds both rather than doubling one, and prints the difference (half_cycle_change_pct). The EXT resistance fitted at 2.2 V is 6.3 ohm against 4.7 ohm at 2.8 V, which accounts for most of the model's shortfall. The leakage comes from a 200 us run after the operating point. At slow it is 0.26 nS in this run, the same as at slow_high, where the runs of 662a02a and 2cdff1f gave 12.6 and 21.0 nS with the same switch network and the earlier comparator; we have not traced what moved it. The highest pk of the 53 Hz case at fast is 3.02 V in this run, where the run of 662a02a reached the early-extraction level (3.21 V); the amplitude does not collapse in either, and we have not traced which parameter moved it. The datasheet is `doc/datasheet.md`.
 
-Outside the sign-off, the three signoff sim commands of `make crossings` ran the shortest bench of every block and of the whole circuit at three crossed corners (ff at 1.6 V and 70 C with bcs passives, ss at 1.6 V and 0 C with bcs passives, ff at 3.3 V and 70 C with wcs passives) on the circuit of revision 662a02a, with the sequence bench both from reset (code 64) and from the settled start (code 32). Every block row of the sign-off's corners held there, gate_stress aside (3.22 to 3.59 V), and the detector drew 469 nW at 3.3 V, where its row is not set. The sequence bench ran through from both starts at the two ff crossings. At ss with bcs passives it stopped from reset with timestep too small at 16.18 ms, at the detector's trip near the second peak, and from the settled start its operating point failed (gmin stepping failed, and the transient fallback left vout at 0.58 V with no phase moving). Both are on signoff/pending (crossing-whole_circuit).
+Outside the sign-off, the three signoff sim commands of `make crossings` ran the shortest bench of every block and of the whole circuit at three crossed corners (ff at 1.6 V and 70 C with bcs passives, ss at 1.6 V and 0 C with bcs passives, ff at 3.3 V and 70 C with wcs passives) on the circuit of revision 662a02a, with the sequence bench both from reset (code 64) and from the settled start (code 32). Every block row of the sign-off's corners held there, gate_stress aside (3.22 to 3.59 V), and the detector drew 469 nW at 3.3 V, where its row is not set. The sequence bench ran through from both starts at the two ff crossings. At ss with bcs passives it stopped from reset with timestep too small at 16.18 ms, at the detector's trip near the second peak, and from the settled start its operating point failed (gmin stepping failed, and the transient fallback left vout at 0.58 V with no phase moving). Both are on signoff/pending (crossing-whole_circuit). With the comparator of c09784d only its own benches were rerun at the crossings (signoff sim of comparator_timing and comparator_offset with mk/crossings.toml, extracted, no samples): zvc_delay 10.7 to 14.0 ns, zcc_error 0.22 to 0.77 mV and a ZVC threshold of -10.3 to -16.2 mV; the whole circuit was not rerun there.
 
 ## Bench starts
 
@@ -115,27 +116,27 @@ The sequence bench's default start (start 3) runs at a reduced drive whose settl
 
 ## CPU
 
-The table gives the seconds of each run of each bench in the `.ci/run` of revision 662a02a, read as the wall time of its run folder. Every ngspice run is single-threaded, so these are close to its CPU time at the load of that run, and the flow runs on two threads. That `.ci/run` took 502 CPU-minutes (29,925 s user and 190 s system by /usr/bin/time) and 83.2 minutes on 8 cores, with about six processes busy on average. It is far above the 200 CPU-minutes that the whole run should stay within (signoff/pending, ci-cpu_budget), so on a 2-core machine it would not finish inside CI's 120 minutes.
+The table gives the seconds of each run of each bench in the `.ci/run` of revision c09784d, read as the wall time of its run folder (first to last file written). Every ngspice run is single-threaded, so these are close to its CPU time at the load of that run, and the flow runs on two threads. That `.ci/run` took 444 CPU-minutes (26,456 s user and 168 s system by /usr/bin/time) and 74.6 minutes on 8 cores, with about six processes busy on average. It is far above the 200 CPU-minutes that the whole run should stay within (signoff/pending, ci-cpu_budget), so on a 2-core machine it would not finish inside CI's 120 minutes.
 
 The settled starts cut the simulated time: a low-voltage-yield or SC-length run covers 3.3 ms instead of 15 to 17 ms, the extraction and controller-power runs 19.8 ms instead of 29.4 ms, and the model bench's power-path run 0.95 ms instead of 10 ms. The CPU did not follow, because this machine is slower per time point. A run from reset at typ and code 64, whose deck did not change, takes the same 15,018 time points as before and 496 s of CPU here even with only one other run beside it (with the logic shell of the open-circuit start or with the plain logic image alike), 33 ms a point against the 20 ms that the review measured for the run of 549bf42 (372 CPU-minutes, 66.5 minutes). The agreement bench now makes two transistor runs (the 0.95 ms fit at 2.2 V and the whole 2.8 V deck), and the swapped-sense fault reruns the model bench at five corners.
 
 | bench | runs in the sign-off | seconds per run | sign-off total (min) |
 |---|---|---|---|
-| extraction (19.8 ms from the open circuit) | 5 | 690 to 740 | 60 |
-| sequence from reset (15 to 17 ms, sequence rows) | 10 | 458 to 540 | 83 |
-| sequence from the forced EXT and TR states (start-up rows) | 4 | 518 to 566 | 36 |
-| sequence from the settled open circuit (3.3 ms, 5 nominal and 30 mismatch runs) | 35 | 33 (stopped) to 225 | 110 |
-| switching | 5 | 213 to 266 | 19 |
-| tracking | 2 | 341 to 346 | 11 |
-| controller_power (19.8 ms) | 1 | 678 | 11 |
-| model (0.95 ms of the extraction deck, block runs, the model) | 5 | 650 to 701 | 56 |
-| agreement (0.95 ms fit at 2.2 V, the whole extraction deck, block runs, the model at typ) | 1 | 1,273 | 21 |
-| logic (Icarus) | 1 | 26 | 0.4 |
-| flow (OpenROAD, two threads) | 1 | 353 wall | 6 |
-| comparator_offset (30 samples at slow, extracted) | 30 | 23 to 57 | 19 |
-| comparator_timing, peak_detector (with 30 samples), peak_detector_startup, power_sense, bias_mirror | 51 | 0 to 50 | 17 |
-| faults: sense_inputs_swapped (model at five corners) and step_never_halves (logic) | | | 21 wall |
-| signoff/zc_comparator.toml (DRC, LVS, extraction, offset_sigma, two faults) | | | 8 wall |
+| extraction (19.8 ms from the open circuit) | 5 | 848 to 911 | 73 |
+| sequence from reset (15 to 17 ms, sequence rows) | 10 | 422 to 504 | 77 |
+| sequence from the forced EXT and TR states (start-up rows) | 4 | 412 to 446 | 28 |
+| sequence from the settled open circuit (3.3 ms, 5 nominal and 30 mismatch runs) | 35 | 28 (stopped) to 191 | 89 |
+| switching | 5 | 190 to 222 | 17 |
+| tracking | 2 | 290 | 10 |
+| controller_power (19.8 ms) | 1 | 563 | 9 |
+| model (0.95 ms of the extraction deck, block runs, the model) | 5 | 570 to 600 | 49 |
+| agreement (0.95 ms fit at 2.2 V, the whole extraction deck, block runs, the model at typ) | 1 | 1,057 | 18 |
+| logic (Icarus) | 1 | 31 | 0.5 |
+| flow (OpenROAD, two threads) | 1 | 323 wall | 5 |
+| comparator_offset (30 samples at slow, extracted) | 30 | 36 to 67 | 25 |
+| comparator_timing, peak_detector (with 30 samples), peak_detector_startup, power_sense, bias_mirror | 51 | 0 to 41 | 13 |
+| faults: sense_inputs_swapped (model at five corners) and step_never_halves (logic) | | | 17 wall |
+| signoff/zc_comparator.toml (DRC, LVS, extraction, offset_sigma and offset_sigma_zvc, two faults) | | | 11 wall |
 
 The model's own CPU is about 22 s a corner (`model/figures.py`: the 256-code sweeps at 52, 53 and 56 Hz, three 500-period searches a frequency, the 53 Hz case and the 17,000-period frequency step); the rest of the model bench is the 0.95 ms extraction run and the block runs (about 4 minutes of power-sense ladders over five seeds at this load). The bench clock has tanh edges and one breakpoint after each rising edge, and the decks hold the step to 4 us. Switching events set the CPU: each phase-latch flip with its decode and drivers takes 600 to 1,200 time points.
 
