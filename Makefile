@@ -36,7 +36,8 @@ crossings: rtl layout
 	  --out build/crossings/sequence -j $(shell nproc) || status=1; \
 	signoff sim mk/crossings.toml sequence --corner $(CROSSED) --samples 0 --at code=32 --at start=3 \
 	  --out build/crossings/settled -j $(shell nproc) || status=1; \
-	signoff sim mk/crossings.toml switching comparator_timing peak_detector power_sense bias_mirror \
+	signoff sim mk/crossings.toml switching comparator_timing comparator_offset peak_detector \
+	  peak_detector_startup power_sense bias_mirror \
 	  --corner $(CROSSED) --samples 0 --out build/crossings/blocks -j $(shell nproc) || status=1; \
 	exit $$status
 

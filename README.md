@@ -106,7 +106,7 @@ The model bench measures the model's parameters at each corner and then runs the
 
 The frequency step takes that long because the step lands inside the 1024-window hold, which the search serves out before it searches again (about 1,000 windows of 16 periods). The agreement bench fits the path parameters on the same 0.95 ms cut at a 2.2 V peak and compares the model's energy per cycle at the rated 2.8 V peak with the whole extraction deck, a run the model was not fitted on. Its two half-cycles differ by 2.7 % at typ (the first starts from the model's ideal orbit), so the bench adds both rather than doubling one, and prints the difference (half_cycle_change_pct). The EXT resistance fitted at 2.2 V is 6.3 ohm against 4.7 ohm at 2.8 V, which accounts for most of the model's shortfall. The leakage comes from a 200 us run after the operating point. At slow it is 0.26 nS in this run, the same as at slow_high, where the runs of 662a02a and 2cdff1f gave 12.6 and 21.0 nS with the same switch network and the earlier comparator; we have not traced what moved it. The highest pk of the 53 Hz case at fast is 3.02 V in this run, where the run of 662a02a reached the early-extraction level (3.21 V); the amplitude does not collapse in either, and we have not traced which parameter moved it. The datasheet is `doc/datasheet.md`.
 
-Outside the sign-off, the three signoff sim commands of `make crossings` ran the shortest bench of every block and of the whole circuit at three crossed corners (ff at 1.6 V and 70 C with bcs passives, ss at 1.6 V and 0 C with bcs passives, ff at 3.3 V and 70 C with wcs passives) on the circuit of revision 662a02a, with the sequence bench both from reset (code 64) and from the settled start (code 32). Every block row of the sign-off's corners held there, gate_stress aside (3.22 to 3.59 V), and the detector drew 469 nW at 3.3 V, where its row is not set. The sequence bench ran through from both starts at the two ff crossings. At ss with bcs passives it stopped from reset with timestep too small at 16.18 ms, at the detector's trip near the second peak, and from the settled start its operating point failed (gmin stepping failed, and the transient fallback left vout at 0.58 V with no phase moving). Both are on signoff/pending (crossing-whole_circuit). With the comparator of c09784d only its own benches were rerun at the crossings (signoff sim of comparator_timing and comparator_offset with mk/crossings.toml, extracted, no samples): zvc_delay 10.7 to 14.0 ns, zcc_error 0.22 to 0.77 mV and a ZVC threshold of -10.3 to -16.2 mV; the whole circuit was not rerun there.
+Outside the sign-off, `make crossings` runs the shortest bench of every block and of the whole circuit at three crossed corners (ff at 1.6 V and 70 C with bcs passives, ss at 1.6 V and 0 C with bcs passives, ff at 3.3 V and 70 C with wcs passives), with the sequence bench both from reset (code 64) and from the settled start (code 32). On revision 8d5ccf8 (the comparator of c09784d, extracted) the sequence bench ran through at all three crossings from both starts, with the phases in order and an SC error of 0.03 to 0.35 clock from reset and 0.01 to 0.54 clock from the settled start. At ss with bcs passives the settled start's operating point still fails, and that run begins from ngspice's transient fallback (signoff/pending, crossing-whole_circuit). Every block row of the sign-off's corners held there except gate_stress (3.22 to 3.59 V, where 3.59 V at ff and 3.3 V is the M0 case of the fast corner). The ZVC chain took 25.4 to 30.9 ns, the comparator 10.7 to 14.0 ns with a ZCC error of 0.22 to 0.77 mV and a ZVC threshold of -10.3 to -16.2 mV, the early-extraction level was 3.162 to 3.176 V, the pk delay at most 0.190 ms, the reference started within 0.18 to 0.30 ms, the hold droop stayed within 0.34 mV and the bias copies within 3.9 %. The detector drew 469 nW at 3.3 V, where its row is not set. comparator_offset and peak_detector_startup joined the target after that run and were run once with the same signoff sim command and corners.
 
 ## Bench starts
 

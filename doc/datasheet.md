@@ -177,7 +177,7 @@ The ZVC/ZCC comparator is the drawn block (`layout/zc_comparator.py`, `make layo
 The items below are open on signoff/pending.
 
 - Gate stress is above the 3.3 V rating at two corners. At slow_high the stacked PMOS of the s0 set gate sees 4.01 V at the first clock edge after reset, and at fast M0 sees 3.59 V with pb below ground and its gate at vout (switching bench, third attempt). The other corners stay at 3.20 to 3.24 V.
-- The low-voltage yield is not met. From the settled open circuit at a 1.2 V peak, 6 of the 30 mismatch runs of the sequence bench at slow stop with "timestep too small" (samples 4, 5, 6, 17, 19 and 23 at 0.93 to 1.55 ms, in the `.ci/run` of c09784d). With the earlier comparator the stops (samples 3, 5, 10, 13, 21 and 29) came at the detector's slope trip or in the first EXT; the stops of this run have not been traced. Started from reset, some samples also stop at the first peak. The nominal runs complete at every corner. Half-latches on the detector's trip nodes (the fourth and fifth recorded attempts) moved the stops without removing them and are not in the circuit.
+- The low-voltage yield is not met. From the settled open circuit at a 1.2 V peak, 6 of the 30 mismatch runs of the sequence bench at slow stop with "timestep too small" (samples 4, 5, 6, 17, 19 and 23 at 0.93 to 1.55 ms, in the `.ci/run` of c09784d and again in a rerun of 8d5ccf8). Samples 4 and 17 stop at the detector's slope trip, where fall rises through 0.66 V at about 0.35 V/us and the first gate on it starts to conduct. Started from reset, some samples also stop at the first peak. The nominal runs complete at every corner. Half-latches on the detector's trip nodes and regenerative pull-ups on them (the fourth to sixth recorded attempts) moved the stops without removing them and are not in the circuit.
 - The whole `.ci/run` takes 444 CPU-minutes (74.6 minutes on 8 cores, revision c09784d) against the 200 that keep CI inside 120 minutes on two cores (README, CPU). The sequence bench takes the largest share, and the switching events set the CPU.
 - The SC length follows the phase of the vibration against the clock, so two compared peaks at the same code can follow short circuits that differ by up to one clock. The model gives a decision error of 1.05 to 1.21 % of the divided peak at the 52 Hz optimum, above the 0.5 % static budget. Calibration still reaches 97 % of the optimum, and a prescaler restarted at SC entry is the planned fix.
 - The power sense's random offset is 1.36 to 1.73 mV sigma over five seeds (model bench), against a 1.5 mV budget, after its resize from 13 mV (doc/failures.md).
@@ -185,5 +185,5 @@ The items below are open on signoff/pending.
 - M2 and M1N are driven from vout, so R(M2) moves with vout (about 1 ohm at fast and 1.7 ohm at slow), and their gates see vout plus the ZVC undershoot at 3.3 V. The lower fixed gate level is not built.
 - M3 turns on after M4's gate is sensed low, not from lx rising.
 - Over 30 mismatch samples of the peak detector at slow_hot, 19 to 21 give a pk delay outside 0.2 ms at 1.0 or 2.9 V peaks (peak detector bench, schematic). Auto-zeroing the slope mirror in SC is the planned fix.
-- Outside the sign-off (the commands of `make crossings` on the circuit of 662a02a), at ss, 1.6 V and 0 C with best-case passives the sequence bench stops with "timestep too small" at 16.18 ms from reset, and its operating point fails from the settled start. Every block row met at the three crossed corners, gate stress aside.
+- Outside the sign-off (`make crossings` on 8d5ccf8), the whole circuit runs through at the three crossed corners from reset and from the settled start. At ss, 1.6 V and 0 C with best-case passives the settled start's operating point fails and the run begins from ngspice's transient fallback. Every block row met at the three crossed corners, gate stress aside (3.59 V at ff, 3.3 V and 70 C).
 - The 30-seed zcc_residual record at slow_high and fast (`make zcc-seeds`) has not been run.

@@ -185,6 +185,7 @@ With the slope clamp, the switching bench gives 3.235 V at typ (M1), 3.202 V at 
 ## Whole-circuit runs stopping early in OC with the 10 us step (benches)
 The sign-off run of this revision before the detector clamp, with the new clock and a 10 us step limit, stopped the sequence bench at fast (code 64 at 8.94 ms, and the default code 32 at 1.16 ms, 100 to 250 us into an OC) and 11 of the 30 mismatch runs at slow, most of them in the first OC or at the first peak. Every other run of that sign-off went through. With the step held to 4 us, the two fast runs and mismatch samples 2, 11, 14, 16 and 21 ran through, while samples 4 and 5 still stopped early in the first OC. The decks now hold the step to 4 us. In the sign-off run (revision 6a465c3) with the 4 us step and the slope clamp every nominal run went through and 5 of the 30 mismatch runs stopped (samples 5, 7, 11, 14 and 19, between 5.1 and 6.1 ms). This limits the exposure, it does not remove the cause: a slow detector transition that the step control does not see, after which Newton fails at every step size.
 - On revision e99ead3 (slope clamp, 4 us step) `make crossings` gives: every block row met again at the three crossed corners; the sequence bench runs through at ff, 1.6 V, 70 C (SC error 0.34 clock) and at ff, 3.3 V, 70 C (0.03 clock) but stops at 16.18 ms, near the second peak, at ss, 1.6 V, 0 C with bcs passives (timestep too small); the switching bench runs through at all three (ZVC chain 25.3 to 30.4 ns, gate stress 3.23, 3.25 and 3.59 V).
+- On revision 8d5ccf8 (the comparator of c09784d) `make crossings` ran the sequence bench through at all three crossed corners from both starts: from reset, phases in order with an SC error of 0.34, 0.35 and 0.03 clock, and from the settled start 0.05, 0.54 and 0.01 clock (ff at 1.6 V, ss at 1.6 V with bcs passives, ff at 3.3 V). At ss, 1.6 V, 0 C with bcs passives the settled start's operating point still fails (gmin and source stepping) and the run starts from ngspice's transient fallback, after which the phases come in order. Every block row met there except gate_stress at ff, 3.3 V, 70 C (3.59 V, M0, as at fast), and the detector drew 469 nW there, where its row (set at typ) is not judged. In a deck that stops right after that operating point, lengthening the comparator's two 100 um rhigh clamps by 4/3 (their typical resistance) let gmin stepping converge, while the same change on its load resistors, on its delay resistor, on the detector's resistors or on the power stage's did not. Both solutions agree within 0.1 mV on every node, and the comparator is disabled and settled in both, so the clamps only moved the stepping path. In that solution the detector's slope chain sits at its balance point (fall at 0.98 V and quiet low, unarmed at vrec = 0), which is a high-gain operating point. The cause is not established and nothing was changed.
 
 ## Stand-alone extraction block stopping (model bench)
 The model's path parameters were first to come from a block run: the nvc, power stage, comparator, power sense and bias around a 24 nF piezo charged to 2.8 V, with pk from the bench and the latches forced into OC. That run stopped with timestep too small at the start of EXT (node pa, vx or the inductor's middle node, 6 ns after the pk edge) or at the ZCC (node vx or M3's gate) in three of the five corners. A 200 ns pk edge, vrec set at the operating point, step limits of 4, 1, 0.5 and 0.2 us, a 1 or 0.1 ohm series resistance in the piezo and the bench harvester in place of the bare capacitor each moved the stop to another corner or another event, and stopping the run as SC starts did not help. The cause is not established. It is the same class of stop as the low-voltage yield runs: an event entered from a long, quiet step. The model bench now takes the residual, the EXT and TR path resistances, R(M2) and the comparator's delay and offset from the first half-cycle of the whole-circuit extraction deck at the corner, and its block runs are the switch network's leakage, the detector bench and three power-sense decks.
@@ -225,3 +226,9 @@ The comparator_offset bench at slow gave a ZVC threshold sigma of 7.30 mV over s
 - Fix: load resistors of 24 um (about 8 kohm) with XROFFSET at 8 um and loads at 20u/2u, so the pair stays saturated up to about 1.6 times the nominal tail at slow and 1.4 times at slow_hot. The tail mirrors run long and near strong inversion (XMIBD 0.5u/2u, XMBP 12u/2u, XMBND and XMBN 2u/4u), and stages 2 and 3 take their bias from a 1u/1u diode of their own (XMBMP, XMBMD), because their 1 um mirrors lost a third of their current from the long diode. XRDELAY is 120 um, since bias_m starts after bias_c.
 - Result: 0.96 mV ZVC and 0.81 mV ZCC sigma over 30 samples on the extracted layout (signoff run of signoff/zc_comparator.toml), 1.43 mV and 1.16 mV over 100 samples of the extracted layout with ib from bias_mirror (make offset-bias). In a transient of the comparator alone from en rising (schematic, ib from bias_mirror, typ, slow and fast), the tail current settles within 2 % 1.7 to 2.3 us after en instead of 2.2 to 2.4 us. The extracted ZVC delay at fast is 18.1 ns against 17.1 ns before, because the tail current there is 8 % lower.
 - Trials not kept (schematic): loads at 40u/1u (ZVC delay 17.1 ns at slow_high and fast before extraction); tail mirrors at 4u/4u with stages 2 and 3 still on their diode (stage-2 current a third lower); an input pair at 40u/4u (19.8 ns at fast); XMBP at 13u (1.2 ns faster at fast, but the pair leaves saturation at 1.3 times the tail at slow_hot).
+
+## Low-voltage yield: regenerative slope output (sixth attempt)
+The landed circuit, rerun at slow over samples 1 to 30 (signoff sim of the sequence bench on revision 8d5ccf8), stops in the same six samples at the same instants as its sign-off run (4, 5, 6, 17, 19 and 23, 0.935 to 1.554 ms). Samples 17 and 4, rerun from their own run folders with every node saved from shortly before the stop, show one event. At the last accepted point fall is at 0.66 V and rising at about 0.35 V/us, w is falling through 0.29 V (0.16 V in sample 4), and quiet is 1 to 2 mV below vout. The step had grown to 0.41 us (0.54 us) over the ramp. The reference, the logic's inputs and the power stage do not move. The message names the reference's PNP QA, or no cause.
+- Sixth attempt: fall, above and over each drive a starved inverter (5 nA from ib against a 4u/0.6u NMOS) that turns on a 1u/0.5u PMOS pair pulling the node to vout, enabled by armed_n for fall and by armn for the other two. The detector's rows held at the five corners (pk_delay 0.137 to 0.189 ms, level 3.128 to 3.207 V, 348 nW at typ against 349 nW). Over 30 samples at slow, 5 runs stopped (samples 3, 6, 10, 11 and 28, at 0.49 to 1.66 ms). Sample 3 stops with fall at 0.62 V and the inverter's output half way down (1.14 V), on steps of 30 to 50 ns. At ss and 0 C that inverter flips only near 0.6 V, so the loop starts where the stops are. Another draw stopped at 52 us with above at 0.62 V. Not kept.
+- Trials on the stopped samples with unchanged mismatch draws (the trips came at the same instants) did not isolate a cause. With the step held to 50 ns, sample 3 stops at the same instant. Trap integration lets sample 3 through but not sample 17. A 1e-16 C charge tolerance lets both through, and an abstol of 1e-10 neither. Plain junction diodes in place of the reference's three PNPs let 6 of 7 stopped samples through, while sample 4 stops at the same instant and the message names the diode. The PNPs with their series resistances set to zero let 5 of 7 through, and 1 pF on each emitter 3 of 5. The reference's 10 nA junctions have the tightest convergence test in the circuit, which is why the message names them. None of these is a fix, and none was kept.
+- The event is the first gate on a nanoampere node (fall, or above in one draw) starting to conduct near 0.62 to 0.66 V at ss and 0 C. A DC sweep of the NOR at that corner switches cleanly at 0.78 V with 0.55 uA of crowbar current. Why Newton fails at every step size there was not established. The row stays unmet at 24 of 30.
