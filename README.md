@@ -23,7 +23,7 @@ In EXT the piezo is emptied through the nvc, M1 (16 mm PMOS) and M1N (8 mm NMOS)
 
 ## Results
 
-The figures below come from the `.ci/run` of revision c09784d on a clean clone with ../shared beside it (8 cores): exit 0, make test 212 passed, SIGNOFF OPEN for ssece (31 of 33 spec items; gate_stress and low_voltage_yield fail, both on signoff/pending; both planted faults caught) and SIGNOFF PASS for zc_comparator, 74.6 minutes and 444 CPU-minutes (26,456 s user and 168 s system by /usr/bin/time). The `.ci/run` of e2f583e (the same circuit, clean clone, 8 cores) gave the same verdicts and the same worst figure for every row of its report, in 37.3 minutes and 227 CPU-minutes. The model figures come from the model with the parameters that the model bench measured at each corner in the c09784d run. The drawn comparator is simulated from its extracted netlist and every other block from its schematic. A dash marks a corner where the row is not set.
+The figures below come from the `.ci/run` of revision c09784d on a clean clone with ../shared beside it (8 cores): exit 0, make test 212 passed, SIGNOFF OPEN for ssece (31 of 33 spec items; gate_stress and low_voltage_yield fail, both on signoff/pending; both planted faults caught) and SIGNOFF PASS for zc_comparator, 74.6 minutes and 444 CPU-minutes (26,456 s user and 168 s system by /usr/bin/time). The `.ci/run` of e2f583e and that of b0e57e6 (the same circuit, clean clones, 8 cores) gave the same verdicts and the same worst figure for every row of their reports, b0e57e6 in 29.6 minutes and 181 CPU-minutes. The model figures come from the model with the parameters that the model bench measured at each corner in the c09784d run. The drawn comparator is simulated from its extracted netlist and every other block from its schematic. A dash marks a corner where the row is not set.
 
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
@@ -116,27 +116,27 @@ The sequence bench's default start (start 3) runs at a reduced drive whose settl
 
 ## CPU
 
-The table gives the seconds of each run of each bench in the `.ci/run` of revision e2f583e, read as the wall time of its run folder (first to last file written). Every ngspice run is single-threaded, so these are close to its CPU time at the load of that run, and the flow runs on two threads. That `.ci/run` took 227 CPU-minutes (13,543 s user and 105 s system by /usr/bin/time) and 37.3 minutes on 8 cores. The same circuit took 444 CPU-minutes and 74.6 minutes in the `.ci/run` of c09784d on a machine about half as fast per time point, so the figure follows the machine. It is above the 200 CPU-minutes that the whole run should stay within (signoff/pending, ci-cpu_budget), and on two cores of the slower machine it would not finish inside CI's 120 minutes.
+The table gives the seconds of each run of each bench in the `.ci/run` of revision b0e57e6, read as the wall time of its run folder (first to last file written). Every ngspice run is single-threaded, so these are close to its CPU time, and the flow runs on two threads. That `.ci/run` took 181 CPU-minutes (10,792 s user and 89 s system by /usr/bin/time) and 29.6 minutes on 8 cores, with nothing else running. The run of e2f583e before it, with single-sample reruns beside it, took 227 CPU-minutes, and the same circuit took 444 CPU-minutes and 74.6 minutes in the `.ci/run` of c09784d on a machine about half as fast per time point, so the figure follows the machine and its load. The 200 CPU-minutes that the whole run should stay within hold on this machine but not on the slower one, where two cores would not finish inside CI's 120 minutes (signoff/pending, ci-cpu_budget).
 
 The settled starts cut the simulated time: a low-voltage-yield or SC-length run covers 3.3 ms instead of 15 to 17 ms, the extraction and controller-power runs 19.8 ms instead of 29.4 ms, and the model bench's power-path run 0.95 ms instead of 10 ms. The CPU did not follow on the machine of the c09784d run, which is slower per time point. A run from reset at typ and code 64, whose deck did not change, took the same 15,018 time points as before and 496 s of CPU there even with only one other run beside it (with the logic shell of the open-circuit start or with the plain logic image alike), 33 ms a point against the 20 ms that the review measured for the run of 549bf42 (372 CPU-minutes, 66.5 minutes). The agreement bench now makes two transistor runs (the 0.95 ms fit at 2.2 V and the whole 2.8 V deck), and the swapped-sense fault reruns the model bench at five corners.
 
 | bench | runs in the sign-off | seconds per run | sign-off total (min) |
 |---|---|---|---|
-| extraction (19.8 ms from the open circuit) | 5 | 471 to 516 | 41 |
-| sequence from reset (15 to 17 ms, sequence rows) | 10 | 258 to 299 | 47 |
-| sequence from the forced EXT and TR states (start-up rows) | 4 | 170 to 184 | 12 |
-| sequence from the settled open circuit (3.3 ms, 5 nominal and 30 mismatch runs) | 35 | 15 (stopped) to 113 | 42 |
-| switching | 5 | 78 to 96 | 7 |
-| tracking | 2 | 143 to 151 | 5 |
-| controller_power (19.8 ms) | 1 | 283 | 5 |
-| model (0.95 ms of the extraction deck, block runs, the model) | 5 | 272 to 285 | 23 |
-| agreement (0.95 ms fit at 2.2 V, the whole extraction deck, block runs, the model at typ) | 1 | 483 | 8 |
+| extraction (19.8 ms from the open circuit) | 5 | 294 to 307 | 25 |
+| sequence from reset (15 to 17 ms, sequence rows) | 10 | 157 to 202 | 30 |
+| sequence from the forced EXT and TR states (start-up rows) | 4 | 160 to 176 | 11 |
+| sequence from the settled open circuit (3.3 ms, 5 nominal and 30 mismatch runs) | 35 | 13 (stopped) to 86 | 37 |
+| switching | 5 | 72 to 97 | 7 |
+| tracking | 2 | 120 to 127 | 4 |
+| controller_power (19.8 ms) | 1 | 228 | 4 |
+| model (0.95 ms of the extraction deck, block runs, the model) | 5 | 238 to 253 | 20 |
+| agreement (0.95 ms fit at 2.2 V, the whole extraction deck, block runs, the model at typ) | 1 | 458 | 8 |
 | logic (Icarus) | 1 | 10 | 0.2 |
-| flow (OpenROAD, two threads) | 1 | 164 wall | 3 |
-| comparator_offset (30 samples at slow, extracted) | 30 | 17 to 34 | 13 |
-| comparator_timing, peak_detector (with 30 samples), peak_detector_startup, power_sense, bias_mirror | 51 | 0 to 17 | 6 |
+| flow (OpenROAD, two threads) | 1 | 127 wall | 2 |
+| comparator_offset (30 samples at slow, extracted) | 30 | 11 to 22 | 8 |
+| comparator_timing, peak_detector (with 30 samples), peak_detector_startup, power_sense, bias_mirror | 51 | 0 to 16 | 6 |
 | faults: sense_inputs_swapped (model at five corners) and step_never_halves (logic) | | | 7 wall |
-| signoff/zc_comparator.toml (DRC, LVS, extraction, offset_sigma and offset_sigma_zvc, two faults) | | | 5 wall |
+| signoff/zc_comparator.toml (DRC, LVS, extraction, offset_sigma and offset_sigma_zvc, two faults) | | | 4 wall |
 
 The model's own CPU is about 22 s a corner (`model/figures.py`: the 256-code sweeps at 52, 53 and 56 Hz, three 500-period searches a frequency, the 53 Hz case and the 17,000-period frequency step); the rest of the model bench is the 0.95 ms extraction run and the block runs (about 4 minutes of power-sense ladders over five seeds at the load of the c09784d run). The bench clock has tanh edges and one breakpoint after each rising edge, and the decks hold the step to 4 us. Switching events set the CPU: each phase-latch flip with its decode and drivers takes 600 to 1,200 time points.
 

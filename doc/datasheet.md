@@ -178,7 +178,7 @@ The items below are open on signoff/pending.
 
 - Gate stress is above the 3.3 V rating at two corners. At slow_high the stacked PMOS of the s0 set gate sees 4.01 V at the first clock edge after reset, and at fast M0 sees 3.59 V with pb below ground and its gate at vout (switching bench, third attempt). The other corners stay at 3.20 to 3.24 V.
 - The low-voltage yield is not met. From the settled open circuit at a 1.2 V peak, 6 of the 30 mismatch runs of the sequence bench at slow stop with "timestep too small" (samples 4, 5, 6, 17, 19 and 23 at 0.93 to 1.55 ms, in the `.ci/run` of c09784d and again in a rerun of 8d5ccf8). Samples 4 and 17 stop at the detector's slope trip, where fall rises through 0.66 V at about 0.35 V/us and the first gate on it starts to conduct. Started from reset, some samples also stop at the first peak. The nominal runs complete at every corner. Half-latches on the detector's trip nodes and regenerative pull-ups on them (the fourth to sixth recorded attempts) moved the stops without removing them and are not in the circuit.
-- The whole `.ci/run` takes 227 CPU-minutes (37.3 minutes on 8 cores, revision e2f583e) against the 200 that keep CI inside 120 minutes on two cores, and took 444 CPU-minutes on a machine about half as fast per time point (revision c09784d, README, CPU). The sequence bench takes the largest share, and the switching events set the CPU.
+- The whole `.ci/run` takes 181 CPU-minutes (29.6 minutes on 8 cores, revision b0e57e6), within the 200 that keep CI inside 120 minutes on two cores, but took 444 CPU-minutes on a machine about half as fast per time point (revision c09784d, README, CPU). The sequence bench takes the largest share, and the switching events set the CPU.
 - The SC length follows the phase of the vibration against the clock, so two compared peaks at the same code can follow short circuits that differ by up to one clock. The model gives a decision error of 1.05 to 1.21 % of the divided peak at the 52 Hz optimum, above the 0.5 % static budget. Calibration still reaches 97 % of the optimum, and a prescaler restarted at SC entry is the planned fix.
 - The power sense's random offset is 1.36 to 1.73 mV sigma over five seeds (model bench), against a 1.5 mV budget, after its resize from 13 mV (doc/failures.md).
 - A step of the vibration frequency from 52 to 56 Hz lands inside the 1024-window hold, so the model takes about 16,500 periods to come back within 90 % of the new optimum.
