@@ -231,5 +231,5 @@ The comparator_offset bench at slow gave a ZVC threshold sigma of 7.30 mV over s
 The landed circuit, rerun at slow over samples 1 to 30 (signoff sim of the sequence bench on revision 8d5ccf8), stops in the same six samples at the same instants as its sign-off run (4, 5, 6, 17, 19 and 23, 0.935 to 1.554 ms). Samples 17 and 4, rerun from their own run folders with every node saved from shortly before the stop, show one event. At the last accepted point fall is at 0.66 V and rising at about 0.35 V/us, w is falling through 0.29 V (0.16 V in sample 4), and quiet is 1 to 2 mV below vout. The step had grown to 0.41 us (0.54 us) over the ramp. The reference, the logic's inputs and the power stage do not move. The message names the reference's PNP QA, or no cause.
 - Sixth attempt: fall, above and over each drive a starved inverter (5 nA from ib against a 4u/0.6u NMOS) that turns on a 1u/0.5u PMOS pair pulling the node to vout, enabled by armed_n for fall and by armn for the other two. The detector's rows held at the five corners (pk_delay 0.137 to 0.189 ms, level 3.128 to 3.207 V, 348 nW at typ against 349 nW). Over 30 samples at slow, 5 runs stopped (samples 3, 6, 10, 11 and 28, at 0.49 to 1.66 ms). Sample 3 stops with fall at 0.62 V and the inverter's output half way down (1.14 V), on steps of 30 to 50 ns. At ss and 0 C that inverter flips only near 0.6 V, so the loop starts where the stops are. Another draw stopped at 52 us with above at 0.62 V. Not kept.
 - Trials on the stopped samples with unchanged mismatch draws (the trips came at the same instants) did not isolate a cause. With the step held to 50 ns, sample 3 stops at the same instant. Trap integration lets sample 3 through but not sample 17. A 1e-16 C charge tolerance lets both through, and an abstol of 1e-10 neither. Plain junction diodes in place of the reference's three PNPs let 6 of 7 stopped samples through, while sample 4 stops at the same instant and the message names the diode. The PNPs with their series resistances set to zero let 5 of 7 through, and 1 pF on each emitter 3 of 5. The reference's 10 nA junctions have the tightest convergence test in the circuit, which is why the message names them. None of these is a fix, and none was kept.
-- The failed step needs the logic's co-simulation to stay failed. At the stop ngspice spends about 400 Newton iterations on each cut of the step (7,722 transient iterations against 2,547 in the same run ended just before it). With the logic replaced by its static output levels (no XSPICE devices, trtol held at 1), samples 6, 17 and 19 run through the trip to the end, and with a Verilog module of the same ports that holds every output low, samples 17 and 19 recover on the same trajectory with 1 ns steps after the failed one. Small changes that only move the analog solution also flip samples, though. Sample 19 recovers with the code_in5 input tied low or with the output bridges' high level at 0.9 vcore, and with the power stage seeing rst_n through 100 kohm and 0.2 pF (ideal parts, same draws) samples 4, 5 and 17 recover while 6, 19 and 23 do not. Built from kit devices (new mismatch draws), that RC left 8 stopping runs in the first 28 samples. The recovery after the failed step is marginal, so these trials do not isolate a cause, and none was kept.
+- Without the logic's co-simulation the traced samples run through. At the stop ngspice spends about 400 Newton iterations on each cut of the step (7,722 transient iterations against 2,547 in the same run ended just before it). With the logic replaced by its static output levels (no XSPICE devices, trtol held at 1), samples 6, 17 and 19 run through the trip to the end, and with a Verilog module of the same ports that holds every output low, samples 17 and 19 recover on the same trajectory with 1 ns steps after the failed one. Small changes that only move the analog solution also flip samples, though. Sample 19 recovers with the code_in5 input tied low or with the output bridges' high level at 0.9 vcore, and with the power stage seeing rst_n through 100 kohm and 0.2 pF (ideal parts, same draws) samples 4, 5 and 17 recover while 6, 19 and 23 do not. Built from kit devices (new mismatch draws), that RC left 8 of the 30 samples stopping. The recovery after the failed step is marginal, so these trials do not isolate a cause, and none was kept.
 - The event is the first gate on a nanoampere node (fall, or above in one draw) starting to conduct near 0.62 to 0.66 V at ss and 0 C. A DC sweep of the NOR at that corner switches cleanly at 0.78 V with 0.55 uA of crowbar current. Why Newton fails at every step size there was not established. The row stays unmet at 24 of 30.
