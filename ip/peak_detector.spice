@@ -175,9 +175,14 @@ XCLHOT hot gnd cap_cmim w=4u l=4u
 XCLOVER over gnd cap_cmim w=4u l=4u
 XCLO1 o1 gnd cap_cmim w=4u l=4u
 XCLARMEDN armed_n gnd cap_cmim w=4u l=4u
-XCLQUIET quiet gnd cap_cmim w=4u l=4u
+* quiet carries 4 pF and fire_n 1 pF. fall reaches the NOR on a ramp that the step control
+* does not see, so the step has grown to about 0.5 us when MN13 starts to conduct, and with
+* 24 fF on quiet Newton failed on that step in about one 1.6 V mismatch run in five. The
+* large load keeps quiet within a few hundred mV per step, and its ramp moves enough charge
+* that the step is short again before fire and pk switch. Cost: under 1 us of pk delay.
+XCLQUIET quiet gnd cap_cmim w=52u l=52u
 XCLFIRE fire gnd cap_cmim w=4u l=4u
-XCLFIREN fire_n gnd cap_cmim w=4u l=4u
+XCLFIREN fire_n gnd cap_cmim w=26u l=26u
 
 * WIRE LOADS
 * estimates, about 0.1 fF per um of Metal1

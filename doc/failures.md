@@ -233,3 +233,10 @@ The landed circuit, rerun at slow over samples 1 to 30 (signoff sim of the seque
 - Trials on the stopped samples with unchanged mismatch draws (the trips came at the same instants) did not isolate a cause. With the step held to 50 ns, sample 3 stops at the same instant. Trap integration lets sample 3 through but not sample 17. A 1e-16 C charge tolerance lets both through, and an abstol of 1e-10 neither. Plain junction diodes in place of the reference's three PNPs let 6 of 7 stopped samples through, while sample 4 stops at the same instant and the message names the diode. The PNPs with their series resistances set to zero let 5 of 7 through, and 1 pF on each emitter 3 of 5. The reference's 10 nA junctions have the tightest convergence test in the circuit, which is why the message names them. None of these is a fix, and none was kept.
 - Without the logic's co-simulation the traced samples run through. At the stop ngspice spends about 400 Newton iterations on each cut of the step (7,722 transient iterations against 2,547 in the same run ended just before it). With the logic replaced by its static output levels (no XSPICE devices, trtol held at 1), samples 6, 17 and 19 run through the trip to the end, and with a Verilog module of the same ports that holds every output low, samples 17 and 19 recover on the same trajectory with 1 ns steps after the failed one. Small changes that only move the analog solution also flip samples, though. Sample 19 recovers with the code_in5 input tied low or with the output bridges' high level at 0.9 vcore, and with the power stage seeing rst_n through 100 kohm and 0.2 pF (ideal parts, same draws) samples 4, 5 and 17 recover while 6, 19 and 23 do not. Built from kit devices (new mismatch draws), that RC left 8 of the 30 samples stopping. The recovery after the failed step is marginal, so these trials do not isolate a cause, and none was kept.
 - The event is the first gate on a nanoampere node (fall, or above in one draw) starting to conduct near 0.62 to 0.66 V at ss and 0 C. A DC sweep of the NOR at that corner switches cleanly at 0.78 V with 0.55 uA of crowbar current. Why Newton fails at every step size there was not established. The row stays unmet at 24 of 30.
+
+## Low-voltage yield: stiff NOR output (seventh attempt, met)
+The six stops of the landed circuit were rerun from their run folders (signoff sim of the sequence bench at slow, revision 299f6f2, samples 1 to 30; the same six samples stop at the same instants). Each stop has the same history: fall ramps at about 0.4 V/us, nothing with enough charge for the truncation check moves, the step grows by about 1.4 times per point to 0.4 to 0.56 us, and the next step, in which fall crosses the NOR threshold, fails Newton and every cut after it.
+- The message's "cause unrecorded" fits XSPICE's limit on how far an input of a code model may move between iterations (0.1 V by default), which flags non-convergence without naming a device. With that limit lifted (convstep and convabsstep at 1e6), 5 of the 6 traced samples ran through, but over samples 1 to 30 six others stopped (2, 3, 6, 8, 20 and 25), now naming the reference's QA. A 1 kohm and 10 fF filter on the logic's ps_up bridge input let sample 17 through where the same filter on clk, rst_n or in_sc did not, and over samples 1 to 30 it left 9 stopping. Both only move the stops, and neither was kept.
+- Sample 6, rerun with a breakpoint every 20 ns or every 2 ns over the 20 us around its trip, runs through. A tighter step on the first try is enough, so what fails is the first long step over the trip, and every cut after it fails too. In ngspice's OSDI load (read in the source, not instrumented) the compact models are evaluated at the last iterate, which after a rejected step is the failed attempt's last iterate, while the built-in devices predict from their history. That is a likely reason why the cuts do not recover, and it is outside the circuit.
+- Fix: quiet, the NOR's output, carries 4 pF of MIM instead of 24 fF, and fire_n 1 pF. The NOR pulls quiet down at about 1 uA, so over the failing step quiet moves a few hundred mV instead of rail to rail, and its ramp moves enough charge that the step is short again before fire, pk and the phase latches switch. Over the 30 samples at slow every run completes with its phases in order, and with another draw (`--seed 7`, samples 70001 to 70030) also 30 of 30, against 7 of 30 for the landed circuit on that draw. With only quiet at 1 pF 3 of 30 stopped, and with quiet and fire_n at 1 pF 1 of 30 (2 of 30 on the second draw), so the 4 pF was kept.
+- The detector's rows at the five corners (peak_detector bench, schematic): pk_delay 0.142 to 0.191 ms (0.190 ms before, slow_hot), early-extraction level 3.129 to 3.210 V, power 350.7 nW at typ against 349.2 nW.
