@@ -213,8 +213,8 @@ The signed-off circuit was read netlist by netlist against the specification, it
    * - 24
      - Low-voltage-yield samples stop at the detector's trip at the first 1.2 V peak, where fall crawls through the NOR threshold at 0.3 V/us.
      - high
-     - Still open. Half-latches after the slope stage and the level comparator were tried in two sizings, and regenerative pull-ups on fall, above and over themselves once. None was kept, because the runs still stop as fall (or above) reaches about 0.62 to 0.66 V at ss and 0 C, where the first gate on it starts to conduct (doc/failures.md).
-     - sequence bench from the settled open circuit at 1.2 V, row low_voltage_yield (30 samples at slow), unmet at 24 of 30 (signoff/pending); peak_detector-trip_stops in signoff/pending for the runs from reset.
+     - Fixed on the seventh attempt. The step grows to about 0.5 us over fall's ramp, and Newton failed on the step in which the NOR starts to conduct. quiet now carries 4 pF and fire_n 1 pF, so quiet moves a few hundred mV per step and the step is short again before pk and the phase latches switch. Half-latches and regenerative pull-ups, tried before, were not kept (doc/failures.md).
+     - sequence bench from the settled open circuit at 1.2 V, row low_voltage_yield (30 samples at slow), 30 of 30, and outside the sign-off 30 of 30 on a second draw and 30 of 30 started from reset.
    * - 25
      - After a step from 52 to 56 Hz inside the 1024-window hold, the model stays at 11 % of the new optimum for about 15,000 periods.
      - high

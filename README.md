@@ -23,24 +23,24 @@ In EXT the piezo is emptied through the nvc, M1 (16 mm PMOS) and M1N (8 mm NMOS)
 
 ## Results
 
-The figures below come from the `.ci/run` of revision c09784d on a clean clone with ../shared beside it (8 cores): exit 0, make test 212 passed, SIGNOFF OPEN for ssece (31 of 33 spec items; gate_stress and low_voltage_yield fail, both on signoff/pending; both planted faults caught) and SIGNOFF PASS for zc_comparator, 74.6 minutes and 444 CPU-minutes (26,456 s user and 168 s system by /usr/bin/time). The `.ci/run` of e2f583e and that of b0e57e6 (the same circuit, clean clones, 8 cores) gave the same verdicts and the same worst figure for every row of their reports, b0e57e6 in 29.6 minutes and 181 CPU-minutes. The model figures come from the model with the parameters that the model bench measured at each corner in the c09784d run. The drawn comparator is simulated from its extracted netlist and every other block from its schematic. A dash marks a corner where the row is not set.
+The figures below come from the `.ci/run` of revision f5bb570 on a clean clone with ../shared beside it (8 cores): exit 0, make test 212 passed, SIGNOFF OPEN for ssece (32 of 33 spec items; gate_stress fails and is on signoff/pending; both planted faults caught) and SIGNOFF PASS for zc_comparator, 27.3 minutes and 159 CPU-minutes (9,476 s user and 70 s system by /usr/bin/time). The model figures come from the model with the parameters that the model bench measured at each corner in that run. The drawn comparator is simulated from its extracted netlist and every other block from its schematic. A dash marks a corner where the row is not set.
 
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
 | efficiency_typ (%) | >= 75 at typ | 79.2 | | | | |
 | efficiency (%) | >= 70 | 79.2 | 73.2 | 72.5 | 80.5 | 84.2 |
-| zcc_residual (%) | <= 15 | 2.2 | 1.9 | 1.7 | 3.6 | 1.5 |
+| zcc_residual (%) | <= 15 | 2.2 | 2.0 | 1.7 | 3.9 | 1.8 |
 | offset_sigma (mV), ZCC mode, extracted | <= 4, 30 samples at slow | | 0.81 | | | |
 | offset_sigma_zvc (mV), ZVC threshold, extracted | <= 4, 30 samples at slow | | 0.96 | | | |
 | sequence_typ, sequence (code 0, 64) | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| sc_duration (clocks), code 32, settled start | <= 1 | 0.29 | 0.16 | 0.31 | 0.29 | 0.21 |
-| low_voltage_yield, settled start at a 1.2 V peak | 1 in 30 of 30 samples at slow | | fails: samples 4, 5, 6, 17, 19 and 23 stop at 0.93 to 1.55 ms | | | |
+| sc_duration (clocks), code 32, settled start | <= 1 | 0.30 | 0.18 | 0.34 | 0.31 | 0.22 |
+| low_voltage_yield, settled start at a 1.2 V peak | 1 in 30 of 30 samples at slow | | 1 in 30 of 30 | | | |
 | tracking (case 1, 2) | 1 | 1, 1 (160 and 208) | | | | |
 | controller_power (uW) | <= 2 at typ | 1.06 | | | | |
-| calibration_52 (%), model | >= 90 | 97.6 | 98.1 | 97.4 | 97.5 | 98.6 |
+| calibration_52 (%), model | >= 90 | 97.6 | 98.5 | 98.8 | 97.6 | 98.6 |
 | calibration_56 (%), model | >= 90 | 99.99 | 99.96 | 99.99 | 99.99 | 99.96 |
-| sece_gain_52, model (stretch) | >= 1.3 | 2.60 | 2.62 | 2.56 | 2.67 | 2.58 |
-| model_agreement (%), energy per cycle at code 64, fitted at 2.2 V | <= 10 at typ | 2.55 | | | | |
+| sece_gain_52, model (stretch) | >= 1.3 | 2.60 | 2.63 | 2.60 | 2.67 | 2.57 |
+| model_agreement (%), energy per cycle at code 64, fitted at 2.2 V | <= 10 at typ | 2.56 | | | | |
 | logic_bench (failures) | 0 | 0 | | | | |
 | flow_violations, slack_slow (ns), slack_fast (ns) | 0, >= 0, >= 0 | 0, 0.252, 0.092 | | | | |
 
@@ -50,7 +50,7 @@ Rows of the project's own configuration:
 
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
-| gate_stress (V), every sg13_hv device | <= 3.3 | 3.20 | 3.24 | 3.21 | 4.01 | 3.59 |
+| gate_stress (V), every sg13_hv device | <= 3.3 | 3.20 | 3.25 | 3.21 | 4.01 | 3.59 |
 | zvc_chain (ns), ZVC to M2 on and M1N, M4 off | <= 40 | 29.1 | 25.6 | 28.7 | 32.5 | 29.2 |
 | startup (forced EXT, forced TR, code 64) | 1 | 1, 1 | 1, 1 | - | - | - |
 | startup_current (mA) | <= 10 | 0.0004, 0.50 | 0.0005, 0.43 | - | - | - |
@@ -58,16 +58,16 @@ Rows of the project's own configuration:
 | zcc_error (mV), extracted | -2 to 2 | 0.53 | 0.53 | 0.51 | 0.90 | 0.30 |
 | early_extraction_level (V) | 3.05 to 3.25 | 3.170 | 3.129 | 3.129 | 3.168 | 3.210 |
 | early_extraction_level_mismatch (V), 30 samples | 3.05 to 3.25 | - | - | 3.098 to 3.152 | - | - |
-| pk_delay (ms), 2.9 V and 1.0 V peaks | <= 0.2 | 0.163 | 0.155 | 0.190 | 0.163 | 0.172 |
+| pk_delay (ms), 2.9 V and 1.0 V peaks | <= 0.2 | 0.163 | 0.156 | 0.191 | 0.163 | 0.172 |
 | pk_hold, pk_reset | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| peak_detector_power (nW) | <= 400 at typ | 349 | - | - | - | - |
+| peak_detector_power (nW) | <= 400 at typ | 351 | - | - | - | - |
 | reference_startup (ms) | <= 1 | 0.25 | 0.33 | 0.30 | 0.31 | 0.19 |
 | hold_droop (mV) at fast, tracking and preset holds | -1 to 1 | - | - | - | - | -0.23, -0.35 |
 | bias_copies (%) | -10 to 10 | 2.5 | 0.5 | 0.8 | 3.8 | 3.9 |
 
 The gate stress is the worst |Vgs| or |Vgd| over every sg13_hv device, read at the device terminals. The worst devices are the stacked PMOS of the s0 set gate at the first clock edge after reset (slow_high) and M0 with pb below ground (fast), and the other corners stay below 3.3 V. M3's drain junction is forward-biased by 1.18 V at slow and slow_hot between M4 off and M3 on, and the nvc's NMOS by about 0.5 V elsewhere.
 
-The zc_comparator configuration (kind analog) passes DRC with zero errors, LVS, extraction and its two offset rows on the extracted layout, and catches both planted faults (SIGNOFF PASS in the same `.ci/run`, about 11 minutes of wall time). Over those 30 samples at slow the ZCC offset spans -1.90 to 1.43 mV and the ZVC threshold -16.0 to -12.6 mV, with ib from an ideal 50 nA source. With ib fed from bias_mirror as in the top level (`make offset-bias`, 100 samples, extracted, run on revision c09784d outside the sign-off) the sigmas are 1.16 mV (ZCC) and 1.43 mV (ZVC), the ZVC threshold spanning -17.7 to -10.6 mV. Without mismatch the extracted comparator's ZVC threshold is -12.5 mV (fast) to -15.9 mV (slow_high) over the five corners (signoff sim of comparator_offset with no samples, same circuit).
+The zc_comparator configuration (kind analog) passes DRC with zero errors, LVS, extraction and its two offset rows on the extracted layout, and catches both planted faults (SIGNOFF PASS in the same `.ci/run`, about 3 minutes of wall time). Over those 30 samples at slow the ZCC offset spans -1.90 to 1.43 mV and the ZVC threshold -16.0 to -12.6 mV, with ib from an ideal 50 nA source. With ib fed from bias_mirror as in the top level (`make offset-bias`, 100 samples, extracted, run on revision c09784d outside the sign-off) the sigmas are 1.16 mV (ZCC) and 1.43 mV (ZVC), the ZVC threshold spanning -17.7 to -10.6 mV. Without mismatch the extracted comparator's ZVC threshold is -12.5 mV (fast) to -15.9 mV (slow_high) over the five corners (signoff sim of comparator_offset with no samples, same circuit).
 
 Where the energy goes, as shares of the piezo energy at the peak (extraction bench, the lower of the two half-cycles, `loss_*_pct`):
 
@@ -83,19 +83,19 @@ Where the energy goes, as shares of the piezo energy at the peak (extraction ben
 
 The balance closes the table. It holds M3's leakage over the half-cycle, and it goes negative where M3's well diode carries part of the transfer during the dead times, which the efficiency (energy through M3's channel) does not count. The residual on Cp is measured at the end of TR, after the nvc has drained it into the held vrec.
 
-Tracking case 1 ends at code 160 and case 2 at 208 (holds 0.371 V newer against 0.333 V older, and 0.310 V against 0.465 V). Other figures of the same runs: the residual on Cp is 0.41 V (fast) to 0.56 V (slow_high), the inductor peaks near 26.5 mA, the highest vrec is 2.79 V, and the early-extraction reference draws most of the peak detector's 349 nW. The controller power is 0.86 uW analog and 0.20 uW logic; the logic synthesizes to 474 kit cells (`rtl/logic_power.sh`), twice the 100 nW of the plan's budget, mostly the clock pins of its 68 flops.
+Tracking case 1 ends at code 160 and case 2 at 208 (holds 0.371 V newer against 0.333 V older, and 0.310 V against 0.465 V). Other figures of the same runs: the residual on Cp is 0.41 V (fast) to 0.56 V (slow_high), the inductor peaks near 26.5 mA, the highest vrec is 2.79 V, and the early-extraction reference draws most of the peak detector's 351 nW. The controller power is 0.86 uW analog and 0.20 uW logic; the logic synthesizes to 474 kit cells (`rtl/logic_power.sh`), twice the 100 nW of the plan's budget, mostly the clock pins of its 68 flops.
 
 The model bench measures the model's parameters at each corner and then runs the model (`benches/model_bench.py`). The power path's parameters come from the whole-circuit extraction deck at the corner, cut 0.95 ms after its open-circuit start, just after the first transfer: the residual on Cp at the ZVC, the EXT and TR path resistances that give the same energies, R(M2) and the comparator's delay and offset as seen through the phase latches. Block runs give the rest: the switch network's leakage from vrec at 2.8 V in OC, the detector bench's early-extraction level and pk delay, and three power-sense decks (the divider ratio and the droop of both holds over a 308 ms window, the decision on a ladder of preset hold differences in both orders at the nominal corner and over five mismatch seeds, and the input noise from .noise, an estimate). The calibration rows take the worst of the nominal sense offset and +-3 sigma.
 
 | figure (model bench) | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|
 | optimum code at 52 Hz, 56 Hz | 185, 108 | 185, 108 | 185, 107 | 185, 108 | 185, 108 |
-| code after 500 periods from code 0, 52 Hz | 177 | 178 | 176 | 177 | 180 |
-| decision error from the SC's clock quantization (% of the divided peak, budget 0.5) | 1.07 | 1.07 | 1.05 | 1.21 | 1.07 |
-| dither at convergence (codes, % of power) | 3, 3.0 | 4, 2.5 | 3, 3.2 | 3, 3.1 | 4, 2.4 |
+| code after 500 periods from code 0, 52 Hz | 177 | 179 | 179 | 177 | 179 |
+| decision error from the SC's clock quantization (% of the divided peak, budget 0.5) | 1.04 | 1.03 | 1.22 | 1.07 | 1.03 |
+| dither at convergence (codes, % of power) | 3, 3.0 | 3, 2.0 | 3, 2.1 | 3, 3.1 | 4, 1.9 |
 | 53 Hz at a 3.0 V steady peak: highest pk (V), collapse | 3.02, no | 3.02, no | 3.02, no | 3.02, no | 3.02, no |
-| 52 to 56 Hz step: periods back within 90 % | 16,466 | 16,469 | 16,477 | 16,466 | 16,524 |
-| energy per cycle, code 64, 52 Hz (nJ) | 144.4 | 134.1 | 132.0 | 144.9 | 148.0 |
+| 52 to 56 Hz step: periods back within 90 % | 16,466 | 16,460 | 16,476 | 16,466 | 16,492 |
+| energy per cycle, code 64, 52 Hz (nJ) | 144.4 | 134.2 | 132.0 | 144.8 | 148.1 |
 | residual at the ZVC (V) | 0.70 | 0.76 | 0.73 | 0.75 | 0.62 |
 | EXT, TR path resistance besides the inductor (ohm) | 4.7, 2.4 | 6.3, 4.5 | 6.8, 5.4 | 4.9, 1.9 | 4.3, 1.7 |
 | R(M2) (ohm) | 1.39 | 2.28 | 2.95 | 1.12 | 1.25 |
@@ -106,7 +106,7 @@ The model bench measures the model's parameters at each corner and then runs the
 
 The frequency step takes that long because the step lands inside the 1024-window hold, which the search serves out before it searches again (about 1,000 windows of 16 periods). The agreement bench fits the path parameters on the same 0.95 ms cut at a 2.2 V peak and compares the model's energy per cycle at the rated 2.8 V peak with the whole extraction deck, a run the model was not fitted on. Its two half-cycles differ by 2.7 % at typ (the first starts from the model's ideal orbit), so the bench adds both rather than doubling one, and prints the difference (half_cycle_change_pct). The EXT resistance fitted at 2.2 V is 6.3 ohm against 4.7 ohm at 2.8 V, which accounts for most of the model's shortfall. The leakage comes from a 200 us run after the operating point. At slow it is 0.26 nS in this run, the same as at slow_high, where the runs of 662a02a and 2cdff1f gave 12.6 and 21.0 nS with the same switch network and the earlier comparator; we have not traced what moved it. The highest pk of the 53 Hz case at fast is 3.02 V in this run, where the run of 662a02a reached the early-extraction level (3.21 V); the amplitude does not collapse in either, and we have not traced which parameter moved it. The datasheet is `doc/datasheet.md`.
 
-Outside the sign-off, `make crossings` runs the shortest bench of every block and of the whole circuit at three crossed corners (ff at 1.6 V and 70 C with bcs passives, ss at 1.6 V and 0 C with bcs passives, ff at 3.3 V and 70 C with wcs passives), with the sequence bench both from reset (code 64) and from the settled start (code 32). On revision 8d5ccf8 (the comparator of c09784d, extracted) the sequence bench ran through at all three crossings from both starts, with the phases in order and an SC error of 0.03 to 0.35 clock from reset and 0.01 to 0.54 clock from the settled start. At ss with bcs passives the settled start's operating point still fails, and that run begins from ngspice's transient fallback (signoff/pending, crossing-whole_circuit). Every block row of the sign-off's corners held there except gate_stress (3.22 to 3.59 V, where 3.59 V at ff and 3.3 V is the M0 case of the fast corner). The ZVC chain took 25.4 to 30.9 ns, the comparator 10.7 to 14.0 ns with a ZCC error of 0.22 to 0.77 mV and a ZVC threshold of -10.3 to -16.2 mV, the early-extraction level was 3.162 to 3.176 V, the pk delay at most 0.190 ms, the reference started within 0.18 to 0.30 ms, the hold droop stayed within 0.34 mV and the bias copies within 3.9 %. The detector drew 469 nW at 3.3 V, where its row is not set. comparator_offset and peak_detector_startup joined the target after that run and were run once with the same signoff sim command and corners.
+Outside the sign-off, `make crossings` runs the shortest bench of every block and of the whole circuit at three crossed corners (ff at 1.6 V and 70 C with bcs passives, ss at 1.6 V and 0 C with bcs passives, ff at 3.3 V and 70 C with wcs passives), with the sequence bench both from reset (code 64) and from the settled start (code 32). On revision f5bb570 (the detector with its 4 pF NOR load, the comparator extracted) the sequence bench ran through at all three crossings from both starts, with the phases in order and an SC error of 0.03 to 0.37 clock from reset and 0.02 to 0.56 clock from the settled start. At ss with bcs passives the settled start's operating point still fails, and that run begins from ngspice's transient fallback (signoff/pending, crossing-whole_circuit). Every block row of the sign-off's corners held there except gate_stress (3.22 to 3.59 V, where 3.59 V at ff and 3.3 V is the M0 case of the fast corner), so the target still exits with an error. The ZVC chain took 25.3 to 30.9 ns, the comparator 10.7 to 14.0 ns with a ZCC error of 0.22 to 0.77 mV and a ZVC threshold of -10.3 to -16.2 mV, the early-extraction level was 3.163 to 3.176 V, the pk delay at most 0.190 ms, the reference started within 0.18 to 0.30 ms, the hold droop stayed within 0.34 mV and the bias copies within 3.9 %. The detector drew 476 nW at 3.3 V, where its row is not set.
 
 ## Bench starts
 
@@ -116,27 +116,27 @@ The sequence bench's default start (start 3) runs at a reduced drive whose settl
 
 ## CPU
 
-The table gives the seconds of each run of each bench in the `.ci/run` of revision b0e57e6, read as the wall time of its run folder (first to last file written). Every ngspice run is single-threaded, so these are close to its CPU time, and the flow runs on two threads. That `.ci/run` took 181 CPU-minutes (10,792 s user and 89 s system by /usr/bin/time) and 29.6 minutes on 8 cores, with nothing else running. The run of e2f583e before it, with single-sample reruns beside it, took 227 CPU-minutes, and the same circuit took 444 CPU-minutes and 74.6 minutes in the `.ci/run` of c09784d on a machine about half as fast per time point, so the figure follows the machine and its load. The 200 CPU-minutes that the whole run should stay within hold on this machine but not on the slower one, where two cores would not finish inside CI's 120 minutes (signoff/pending, ci-cpu_budget).
+The table gives the seconds of each run of each bench in the `.ci/run` of revision f5bb570, read as the wall time of its run folder (first to last file written). Every ngspice run is single-threaded, so these are close to its CPU time, and the flow runs on two threads. That `.ci/run` took 159 CPU-minutes (9,476 s user and 70 s system by /usr/bin/time) and 27.3 minutes on 8 cores, with nothing else running. The `.ci/run` of b0e57e6 took 181 CPU-minutes on the same kind of machine, with the runs of every whole-circuit bench 10 to 40 % longer, and the circuit of c09784d took 444 CPU-minutes and 74.6 minutes on a machine about half as fast per time point, so the figure follows the machine and its load. The 200 CPU-minutes that the whole run should stay within hold on this machine but were not shown on the slower one, where two cores would not finish inside CI's 120 minutes (signoff/pending, ci-cpu_budget).
 
-The settled starts cut the simulated time: a low-voltage-yield or SC-length run covers 3.3 ms instead of 15 to 17 ms, the extraction and controller-power runs 19.8 ms instead of 29.4 ms, and the model bench's power-path run 0.95 ms instead of 10 ms. The CPU did not follow on the machine of the c09784d run, which is slower per time point. A run from reset at typ and code 64, whose deck did not change, took the same 15,018 time points as before and 496 s of CPU there even with only one other run beside it (with the logic shell of the open-circuit start or with the plain logic image alike), 33 ms a point against the 20 ms that the review measured for the run of 549bf42 (372 CPU-minutes, 66.5 minutes). The agreement bench now makes two transistor runs (the 0.95 ms fit at 2.2 V and the whole 2.8 V deck), and the swapped-sense fault reruns the model bench at five corners.
+The settled starts cut the simulated time: a low-voltage-yield or SC-length run covers 3.3 ms instead of 15 to 17 ms, the extraction and controller-power runs 19.8 ms instead of 29.4 ms, and the model bench's power-path run 0.95 ms instead of 10 ms. On the machine of the c09784d run a run from reset at typ and code 64 took 15,018 time points and 496 s of CPU, 33 ms a point against the 20 ms that the review measured for the run of 549bf42. The agreement bench makes two transistor runs (the 0.95 ms fit at 2.2 V and the whole 2.8 V deck), and the swapped-sense fault reruns the model bench at five corners.
 
 | bench | runs in the sign-off | seconds per run | sign-off total (min) |
 |---|---|---|---|
-| extraction (19.8 ms from the open circuit) | 5 | 294 to 307 | 25 |
-| sequence from reset (15 to 17 ms, sequence rows) | 10 | 157 to 202 | 30 |
-| sequence from the forced EXT and TR states (start-up rows) | 4 | 160 to 176 | 11 |
-| sequence from the settled open circuit (3.3 ms, 5 nominal and 30 mismatch runs) | 35 | 13 (stopped) to 86 | 37 |
-| switching | 5 | 72 to 97 | 7 |
-| tracking | 2 | 120 to 127 | 4 |
-| controller_power (19.8 ms) | 1 | 228 | 4 |
-| model (0.95 ms of the extraction deck, block runs, the model) | 5 | 238 to 253 | 20 |
-| agreement (0.95 ms fit at 2.2 V, the whole extraction deck, block runs, the model at typ) | 1 | 458 | 8 |
-| logic (Icarus) | 1 | 10 | 0.2 |
-| flow (OpenROAD, two threads) | 1 | 127 wall | 2 |
-| comparator_offset (30 samples at slow, extracted) | 30 | 11 to 22 | 8 |
-| comparator_timing, peak_detector (with 30 samples), peak_detector_startup, power_sense, bias_mirror | 51 | 0 to 16 | 6 |
+| extraction (19.8 ms from the open circuit) | 5 | 246 to 265 | 21 |
+| sequence from reset (15 to 17 ms, sequence rows) | 10 | 138 to 161 | 25 |
+| sequence from the forced EXT and TR states (start-up rows) | 4 | 146 to 152 | 10 |
+| sequence from the settled open circuit (3.3 ms, 5 nominal and 30 mismatch runs) | 35 | 54 to 60 | 33 |
+| switching | 5 | 60 to 69 | 5 |
+| tracking | 2 | 92 | 3 |
+| controller_power (19.8 ms) | 1 | 194 | 3 |
+| model (0.95 ms of the extraction deck, block runs, the model) | 5 | 213 to 224 | 18 |
+| agreement (0.95 ms fit at 2.2 V, the whole extraction deck, block runs, the model at typ) | 1 | 400 | 7 |
+| logic (Icarus) | 1 | 9 | 0.2 |
+| flow (OpenROAD, two threads) | 1 | 116 wall | 2 |
+| comparator_offset (30 samples at slow, extracted) | 30 | 10 to 18 | 7 |
+| comparator_timing, peak_detector (with 30 samples), peak_detector_startup, power_sense, bias_mirror | 51 | 0 to 15 | 5 |
 | faults: sense_inputs_swapped (model at five corners) and step_never_halves (logic) | | | 7 wall |
-| signoff/zc_comparator.toml (DRC, LVS, extraction, offset_sigma and offset_sigma_zvc, two faults) | | | 4 wall |
+| signoff/zc_comparator.toml (DRC, LVS, extraction, offset_sigma and offset_sigma_zvc, two faults) | | | 3 wall |
 
 The model's own CPU is about 22 s a corner (`model/figures.py`: the 256-code sweeps at 52, 53 and 56 Hz, three 500-period searches a frequency, the 53 Hz case and the 17,000-period frequency step); the rest of the model bench is the 0.95 ms extraction run and the block runs (about 4 minutes of power-sense ladders over five seeds at the load of the c09784d run). The bench clock has tanh edges and one breakpoint after each rising edge, and the decks hold the step to 4 us. Switching events set the CPU: each phase-latch flip with its decode and drivers takes 600 to 1,200 time points.
 

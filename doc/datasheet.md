@@ -73,24 +73,24 @@ The search compares settled peaks. In the last OC of a window one sample-hold of
 
 ## Results
 
-The figures below come from the `.ci/run` of revision c09784d on a clean clone (exit 0, make test 212 passed, SIGNOFF OPEN for ssece (31 of 33 spec items; gate_stress and low_voltage_yield fail, both on signoff/pending; both planted faults caught) and SIGNOFF PASS for zc_comparator, 74.6 minutes and 444 CPU-minutes (26,456 s user and 168 s system by /usr/bin/time)), as quoted in the README. Whole-circuit rows come from transistors with schematic blocks and the extracted comparator, comparator rows from the extracted comparator alone, block rows from the block's schematic, and model rows from the model with the parameters that the model bench measured at each corner.
+The figures below come from the `.ci/run` of revision f5bb570 on a clean clone (exit 0, make test 212 passed, SIGNOFF OPEN for ssece (32 of 33 spec items; gate_stress fails and is on signoff/pending; both planted faults caught) and SIGNOFF PASS for zc_comparator, 27.3 minutes and 159 CPU-minutes (9,476 s user and 70 s system by /usr/bin/time)), as quoted in the README. Whole-circuit rows come from transistors with schematic blocks and the extracted comparator, comparator rows from the extracted comparator alone, block rows from the block's schematic, and model rows from the model with the parameters that the model bench measured at each corner.
 
 | row | limit | typ | slow | slow_hot | slow_high | fast | source |
 |---|---|---|---|---|---|---|---|
 | efficiency_typ (%) | >= 75 at typ | 79.2 | | | | | whole circuit, extracted comparator |
 | efficiency (%) | >= 70 | 79.2 | 73.2 | 72.5 | 80.5 | 84.2 | whole circuit, extracted comparator |
-| zcc_residual (%) | <= 15 | 2.2 | 1.9 | 1.7 | 3.6 | 1.5 | whole circuit, extracted comparator |
+| zcc_residual (%) | <= 15 | 2.2 | 2.0 | 1.7 | 3.9 | 1.8 | whole circuit, extracted comparator |
 | offset_sigma (mV), ZCC mode, 30 samples | <= 4 at slow | | 0.81 | | | | comparator, extracted |
 | offset_sigma_zvc (mV), ZVC threshold, 30 samples | <= 4 at slow | | 0.96 | | | | comparator, extracted |
 | sequence_typ, sequence (code 0, 64) | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | whole circuit, extracted comparator |
-| sc_duration (clocks), code 32, settled start | <= 1 | 0.29 | 0.16 | 0.31 | 0.29 | 0.21 | whole circuit, extracted comparator |
-| low_voltage_yield, 30 samples, settled start | 1 at slow | | not met, 6 runs stop | | | | whole circuit, extracted comparator |
+| sc_duration (clocks), code 32, settled start | <= 1 | 0.30 | 0.18 | 0.34 | 0.31 | 0.22 | whole circuit, extracted comparator |
+| low_voltage_yield, 30 samples, settled start | 1 at slow | | 1 in 30 of 30 | | | | whole circuit, extracted comparator |
 | tracking (case 1, 2) | 1 | 1, 1 | | | | | whole circuit, extracted comparator |
 | controller_power (uW) | <= 2 at typ | 1.06 | | | | | transistors (0.86 analog) and synthesized netlist (0.20 logic) |
-| calibration_52 (%) | >= 90 | 97.6 | 98.1 | 97.4 | 97.5 | 98.6 | model |
+| calibration_52 (%) | >= 90 | 97.6 | 98.5 | 98.8 | 97.6 | 98.6 | model |
 | calibration_56 (%) | >= 90 | 99.99 | 99.96 | 99.99 | 99.99 | 99.96 | model |
-| sece_gain_52 | >= 1.3, stretch | 2.60 | 2.62 | 2.56 | 2.67 | 2.58 | model |
-| model_agreement (%) | <= 10 at typ | 2.55 | | | | | model fitted at 2.2 V against the whole circuit at 2.8 V |
+| sece_gain_52 | >= 1.3, stretch | 2.60 | 2.63 | 2.60 | 2.67 | 2.57 | model |
+| model_agreement (%) | <= 10 at typ | 2.56 | | | | | model fitted at 2.2 V against the whole circuit at 2.8 V |
 | logic_bench (failures) | 0 | 0 | | | | | Icarus, RTL |
 | flow_violations, slack_slow, slack_fast | 0, >= 0 ns, >= 0 ns | 0, 0.252 ns, 0.092 ns | | | | | OpenROAD flow, 5 % derate |
 
@@ -98,7 +98,7 @@ Rows of the project's own configuration, from the same run:
 
 | row | limit | typ | slow | slow_hot | slow_high | fast | source |
 |---|---|---|---|---|---|---|---|
-| gate_stress (V) | <= 3.3 | 3.20 | 3.24 | 3.21 | 4.01 | 3.59 | switching bench, every sg13_hv device |
+| gate_stress (V) | <= 3.3 | 3.20 | 3.25 | 3.21 | 4.01 | 3.59 | switching bench, every sg13_hv device |
 | zvc_chain (ns) | <= 40 | 29.1 | 25.6 | 28.7 | 32.5 | 29.2 | switching bench |
 | startup (forced EXT, forced TR) | 1 | 1, 1 | 1, 1 | | | | sequence bench |
 | startup_current (mA) | <= 10 | 0.0004, 0.50 | 0.0005, 0.43 | | | | sequence bench |
@@ -106,14 +106,14 @@ Rows of the project's own configuration, from the same run:
 | zcc_error (mV) | -2 to 2 | 0.53 | 0.53 | 0.51 | 0.90 | 0.30 | comparator, extracted |
 | early_extraction_level (V) | 3.05 to 3.25 | 3.170 | 3.129 | 3.129 | 3.168 | 3.210 | peak detector, schematic |
 | early_extraction_level_mismatch (V), 30 samples | 3.05 to 3.25 | | | 3.098 to 3.152 | | | peak detector, schematic |
-| pk_delay (ms), 2.9 V and 1.0 V peaks | <= 0.2 | 0.163 | 0.155 | 0.190 | 0.163 | 0.172 | peak detector, schematic |
+| pk_delay (ms), 2.9 V and 1.0 V peaks | <= 0.2 | 0.163 | 0.156 | 0.191 | 0.163 | 0.172 | peak detector, schematic |
 | pk_hold, pk_reset | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | peak detector, schematic |
-| peak_detector_power (nW) | <= 400 at typ | 349 | | | | | peak detector, schematic |
+| peak_detector_power (nW) | <= 400 at typ | 351 | | | | | peak detector, schematic |
 | reference_startup (ms) | <= 1 | 0.25 | 0.33 | 0.30 | 0.31 | 0.19 | peak detector, schematic |
 | hold_droop (mV) | -1 to 1 at fast | | | | | -0.23, -0.35 | power sense, schematic |
 | bias_copies (%) | -10 to 10 | 2.5 | 0.5 | 0.8 | 3.8 | 3.9 | bias mirror, schematic |
 
-The drawn comparator passes DRC with zero errors and LVS in its own configuration (signoff/zc_comparator.toml, SIGNOFF PASS in the same `.ci/run`, about 11 minutes of wall time). Its ZCC offset (zc high, XROFFSET shorted) and its ZVC threshold (set by the asymmetric load resistors, about -14 mV) are held by separate rows. With ib fed from bias_mirror, as in the top level, 100 samples of the extracted comparator at slow give 1.16 mV (ZCC) and 1.43 mV (ZVC) sigma (`make offset-bias` on revision c09784d, outside the sign-off). The gate stress and low-voltage yield rows are not met, and both are described under Known limits. The logic synthesizes to 474 kit cells and draws 0.20 uW at typ by `rtl/logic_power.sh`; through the stock OpenROAD flow it is 623 cells on a 185 um square die, routed with no violation (the chip-level density rules are left to the top, which fills the die).
+The drawn comparator passes DRC with zero errors and LVS in its own configuration (signoff/zc_comparator.toml, SIGNOFF PASS in the same `.ci/run`, about 3 minutes of wall time). Its ZCC offset (zc high, XROFFSET shorted) and its ZVC threshold (set by the asymmetric load resistors, about -14 mV) are held by separate rows. With ib fed from bias_mirror, as in the top level, 100 samples of the extracted comparator at slow give 1.16 mV (ZCC) and 1.43 mV (ZVC) sigma (`make offset-bias` on revision c09784d, outside the sign-off). The gate stress and low-voltage yield rows are not met, and both are described under Known limits. The logic synthesizes to 474 kit cells and draws 0.20 uW at typ by `rtl/logic_power.sh`; through the stock OpenROAD flow it is 623 cells on a 185 um square die, routed with no violation (the chip-level density rules are left to the top, which fills the die).
 
 ## Efficiency against peak voltage
 
@@ -148,7 +148,7 @@ The shares below are parts of the piezo energy at the peak, measured on the lowe
 | M2, M3 | 0.8, 0.9 | 1.8, 1.9 | 2.3, 2.2 | 0.5, 1.1 | 0.5, 1.6 |
 | balance | -0.5 | 0.1 | 0.0 | -2.5 | -5.4 |
 
-This table is from the `.ci/run` of revision c09784d at a 2.8 V peak. The plot shows the same shares at 2.8 V from the efficiency sweep.
+This table is from the `.ci/run` of revision f5bb570 at a 2.8 V peak (the same shares as in the run of c09784d, whose power path is the same). The plot shows the same shares at 2.8 V from the efficiency sweep.
 
 ![Loss shares at 2.8 V](loss_shares.png)
 
@@ -164,7 +164,7 @@ With these parameters and the search drive (1.462 V, which settles at 2.8 V at t
 
 ![Calibration from code 0 at 52 Hz, model](model_calibration.png)
 
-From code 0 at 52 Hz with the nominal sense offset, the search is past code 150 within about 70 periods, holds at code 177, and periods 451 to 500 give 97.6 % of the optimum. The calibration rows take the worst of the nominal offset and +-3 sigma at each corner (97.4 to 98.6 % at 52 Hz and 99.96 to 99.99 % at 56 Hz).
+From code 0 at 52 Hz with the nominal sense offset, the search is past code 150 within about 70 periods, holds at code 177, and periods 451 to 500 give 97.6 % of the optimum. The calibration rows take the worst of the nominal offset and +-3 sigma at each corner (97.6 to 98.8 % at 52 Hz and 99.96 to 99.99 % at 56 Hz, `.ci/run` of f5bb570).
 
 ## Layout
 
@@ -176,10 +176,9 @@ The ZVC/ZCC comparator is the drawn block (`layout/zc_comparator.py`, `make layo
 
 The items below are open on signoff/pending.
 
-- Gate stress is above the 3.3 V rating at two corners. At slow_high the stacked PMOS of the s0 set gate sees 4.01 V at the first clock edge after reset, and at fast M0 sees 3.59 V with pb below ground and its gate at vout (switching bench, third attempt). The other corners stay at 3.20 to 3.24 V.
-- The low-voltage yield is not met. From the settled open circuit at a 1.2 V peak, 6 of the 30 mismatch runs of the sequence bench at slow stop with "timestep too small" (samples 4, 5, 6, 17, 19 and 23 at 0.93 to 1.55 ms, in the `.ci/run` of c09784d and again in a rerun of 8d5ccf8). Samples 4 and 17 stop at the detector's slope trip, where fall rises through 0.66 V at about 0.35 V/us and the first gate on it starts to conduct. Started from reset, some samples also stop at the first peak. The nominal runs complete at every corner. Half-latches on the detector's trip nodes and regenerative pull-ups on them (the fourth to sixth recorded attempts) moved the stops without removing them and are not in the circuit.
-- The whole `.ci/run` takes 181 CPU-minutes (29.6 minutes on 8 cores, revision b0e57e6), within the 200 that keep CI inside 120 minutes on two cores, but took 444 CPU-minutes on a machine about half as fast per time point (revision c09784d, README, CPU). The sequence bench takes the largest share, and the switching events set the CPU.
-- The SC length follows the phase of the vibration against the clock, so two compared peaks at the same code can follow short circuits that differ by up to one clock. The model gives a decision error of 1.05 to 1.21 % of the divided peak at the 52 Hz optimum, above the 0.5 % static budget. Calibration still reaches 97 % of the optimum, and a prescaler restarted at SC entry is the planned fix.
+- Gate stress is above the 3.3 V rating at two corners. At slow_high the stacked PMOS of the s0 set gate sees 4.01 V at the first clock edge after reset, and at fast M0 sees 3.59 V with pb below ground and its gate at vout (switching bench, third attempt). The other corners stay at 3.20 to 3.25 V (`.ci/run` of f5bb570).
+- The whole `.ci/run` takes 159 CPU-minutes (27.3 minutes on 8 cores, revision f5bb570), within the 200 that keep CI inside 120 minutes on two cores, but an earlier circuit took 444 CPU-minutes on a machine about half as fast per time point (revision c09784d, README, CPU). The sequence bench takes the largest share, and the switching events set the CPU.
+- The SC length follows the phase of the vibration against the clock, so two compared peaks at the same code can follow short circuits that differ by up to one clock. The model gives a decision error of 1.03 to 1.22 % of the divided peak at the 52 Hz optimum, above the 0.5 % static budget. Calibration still reaches 97 % of the optimum, and a prescaler restarted at SC entry is the planned fix.
 - The power sense's random offset is 1.36 to 1.73 mV sigma over five seeds (model bench), against a 1.5 mV budget, after its resize from 13 mV (doc/failures.md).
 - A step of the vibration frequency from 52 to 56 Hz lands inside the 1024-window hold, so the model takes about 16,500 periods to come back within 90 % of the new optimum.
 - M2 and M1N are driven from vout, so R(M2) moves with vout (about 1 ohm at fast and 1.7 ohm at slow), and their gates see vout plus the ZVC undershoot at 3.3 V. The lower fixed gate level is not built.

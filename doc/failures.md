@@ -186,6 +186,7 @@ With the slope clamp, the switching bench gives 3.235 V at typ (M1), 3.202 V at 
 The sign-off run of this revision before the detector clamp, with the new clock and a 10 us step limit, stopped the sequence bench at fast (code 64 at 8.94 ms, and the default code 32 at 1.16 ms, 100 to 250 us into an OC) and 11 of the 30 mismatch runs at slow, most of them in the first OC or at the first peak. Every other run of that sign-off went through. With the step held to 4 us, the two fast runs and mismatch samples 2, 11, 14, 16 and 21 ran through, while samples 4 and 5 still stopped early in the first OC. The decks now hold the step to 4 us. In the sign-off run (revision 6a465c3) with the 4 us step and the slope clamp every nominal run went through and 5 of the 30 mismatch runs stopped (samples 5, 7, 11, 14 and 19, between 5.1 and 6.1 ms). This limits the exposure, it does not remove the cause: a slow detector transition that the step control does not see, after which Newton fails at every step size.
 - On revision e99ead3 (slope clamp, 4 us step) `make crossings` gives: every block row met again at the three crossed corners; the sequence bench runs through at ff, 1.6 V, 70 C (SC error 0.34 clock) and at ff, 3.3 V, 70 C (0.03 clock) but stops at 16.18 ms, near the second peak, at ss, 1.6 V, 0 C with bcs passives (timestep too small); the switching bench runs through at all three (ZVC chain 25.3 to 30.4 ns, gate stress 3.23, 3.25 and 3.59 V).
 - On revision 8d5ccf8 (the comparator of c09784d) `make crossings` ran the sequence bench through at all three crossed corners from both starts: from reset, phases in order with an SC error of 0.34, 0.35 and 0.03 clock, and from the settled start 0.05, 0.54 and 0.01 clock (ff at 1.6 V, ss at 1.6 V with bcs passives, ff at 3.3 V). At ss, 1.6 V, 0 C with bcs passives the settled start's operating point still fails (gmin and source stepping) and the run starts from ngspice's transient fallback, after which the phases come in order. Every block row met there except gate_stress at ff, 3.3 V, 70 C (3.59 V, M0, as at fast), and the detector drew 469 nW there, where its row (set at typ) is not judged. In a deck that stops right after that operating point, lengthening the comparator's two 100 um rhigh clamps by 4/3 (their typical resistance) let gmin stepping converge, while the same change on its load resistors, on its delay resistor, on the detector's resistors or on the power stage's did not. Both solutions agree within 0.1 mV on every node, and the comparator is disabled and settled in both, so the clamps only moved the stepping path. In that solution the detector's slope chain sits at its balance point (fall at 0.98 V and quiet low, unarmed at vrec = 0), which is a high-gain operating point. The cause is not established and nothing was changed.
+- On revision f5bb570 (4 pF on the detector's NOR output) `make crossings` again ran the sequence bench through at all three crossed corners from both starts (SC error 0.36, 0.37 and 0.03 clock from reset, 0.06, 0.56 and 0.02 from the settled start). The settled start's operating point at ss, 1.6 V, 0 C with bcs passives still fails to the transient fallback, and gate_stress is still 3.59 V at ff, 3.3 V, 70 C. Every other block row held.
 
 ## Stand-alone extraction block stopping (model bench)
 The model's path parameters were first to come from a block run: the nvc, power stage, comparator, power sense and bias around a 24 nF piezo charged to 2.8 V, with pk from the bench and the latches forced into OC. That run stopped with timestep too small at the start of EXT (node pa, vx or the inductor's middle node, 6 ns after the pk edge) or at the ZCC (node vx or M3's gate) in three of the five corners. A 200 ns pk edge, vrec set at the operating point, step limits of 4, 1, 0.5 and 0.2 us, a 1 or 0.1 ohm series resistance in the piezo and the bench harvester in place of the bare capacitor each moved the stop to another corner or another event, and stopping the run as SC starts did not help. The cause is not established. It is the same class of stop as the low-voltage yield runs: an event entered from a long, quiet step. The model bench now takes the residual, the EXT and TR path resistances, R(M2) and the comparator's delay and offset from the first half-cycle of the whole-circuit extraction deck at the corner, and its block runs are the switch network's leakage, the detector bench and three power-sense decks.
@@ -240,3 +241,4 @@ The six stops of the landed circuit were rerun from their run folders (signoff s
 - Sample 6, rerun with a breakpoint every 20 ns or every 2 ns over the 20 us around its trip, runs through. A tighter step on the first try is enough, so what fails is the first long step over the trip, and every cut after it fails too. In ngspice's OSDI load (read in the source, not instrumented) the compact models are evaluated at the last iterate, which after a rejected step is the failed attempt's last iterate, while the built-in devices predict from their history. That is a likely reason why the cuts do not recover, and it is outside the circuit.
 - Fix: quiet, the NOR's output, carries 4 pF of MIM instead of 24 fF, and fire_n 1 pF. The NOR pulls quiet down at about 1 uA, so over the failing step quiet moves a few hundred mV instead of rail to rail, and its ramp moves enough charge that the step is short again before fire, pk and the phase latches switch. Over the 30 samples at slow every run completes with its phases in order, and with another draw (`--seed 7`, samples 70001 to 70030) also 30 of 30, against 7 of 30 for the landed circuit on that draw. With only quiet at 1 pF 3 of 30 stopped, and with quiet and fire_n at 1 pF 1 of 30 (2 of 30 on the second draw), so the 4 pF was kept.
 - The detector's rows at the five corners (peak_detector bench, schematic): pk_delay 0.142 to 0.191 ms (0.190 ms before, slow_hot), early-extraction level 3.129 to 3.210 V, power 350.7 nW at typ against 349.2 nW.
+- Started from reset (signoff sim of the sequence bench at slow with start=0, code 32, samples 1 to 30, revision f5bb570, outside the sign-off), all 30 runs also complete with their phases in order (SC error at most 0.34 clock). In the `.ci/run` of f5bb570 the low-voltage-yield row is met, 30 of 30.
