@@ -176,7 +176,7 @@ The ZVC/ZCC comparator is the drawn block (`layout/zc_comparator.py`, `make layo
 
 The items below are open on signoff/pending.
 
-- Gate stress is above the 3.3 V rating at two corners. At slow_high the stacked PMOS of the s0 set gate sees 4.01 V at the first clock edge after reset, and at fast M0 sees 3.59 V with pb below ground and its gate at vout (switching bench, third attempt). The other corners stay at 3.20 to 3.25 V (`.ci/run` of f5bb570).
+- Gate stress is above the 3.3 V rating at two corners. At slow_high the middle PMOS of the s1 set gate's stack sees 4.01 V after rst falls at the reset release, and at fast M0 sees 3.59 V with pb below ground and its gate at vout (switching bench, third attempt). The other corners stay at 3.20 to 3.25 V (`.ci/run` of f5bb570).
 - The whole `.ci/run` takes 159 CPU-minutes (27.3 minutes on 8 cores, revision f5bb570), within the 200 that keep CI inside 120 minutes on two cores, but an earlier circuit took 444 CPU-minutes on a machine about half as fast per time point (revision c09784d, README, CPU). The sequence bench takes the largest share, and the switching events set the CPU.
 - The SC length follows the phase of the vibration against the clock, so two compared peaks at the same code can follow short circuits that differ by up to one clock. The model gives a decision error of 1.03 to 1.22 % of the divided peak at the 52 Hz optimum, above the 0.5 % static budget. Calibration still reaches 97 % of the optimum, and a prescaler restarted at SC entry is the planned fix.
 - The power sense's random offset is 1.36 to 1.73 mV sigma over five seeds (model bench), against a 1.5 mV budget, after its resize from 13 mV (doc/failures.md).

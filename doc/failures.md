@@ -181,6 +181,7 @@ In EXT the 25 pF slope capacitor pulled x to -1.0 to -1.2 V, which forward-biase
 
 ## Gate stress above 3.3 V (third attempt)
 With the slope clamp, the switching bench gives 3.235 V at typ (M1), 3.202 V at slow and 3.180 V at slow_hot (M1's pull-down), 4.016 V at slow_high and 3.595 V at fast (schematic blocks, extracted comparator, 10 us step limit). At slow_high the worst is the stacked PMOS of the s0 set gate at the first rising edge after reset (31 us), at fast it is M0 with pb below ground while g0 sits at vout. M3's drain junction is forward-biased by 1.18 V at slow and slow_hot between M4 off and M3 on, as planned, and the nvc's NMOS by about 0.5 V. This is the third recorded attempt; the row stays unmet at 4.02 V.
+- Read again on revision f5bb570 (switching bench at slow_high, every node saved): the 4.01 V device is XMPB of the s1 set gate (XSET1), at 1.03 us. As rst falls at the reset release, its PMOS at the bottom of the stack pumps the stack's inner node m2 from 0 to -0.71 V through its gate capacitance, and m2 stays there, because the PMOS above it (gate pkb at vout) and the one below it (now with its gate at 0 V and both ends at or below 0 V) are both off. Any such node below ground under a gate at 3.3 V exceeds the rating, so a larger load on m2 would only shrink the excess (not tried). Not fixed.
 
 ## Whole-circuit runs stopping early in OC with the 10 us step (benches)
 The sign-off run of this revision before the detector clamp, with the new clock and a 10 us step limit, stopped the sequence bench at fast (code 64 at 8.94 ms, and the default code 32 at 1.16 ms, 100 to 250 us into an OC) and 11 of the 30 mismatch runs at slow, most of them in the first OC or at the first peak. Every other run of that sign-off went through. With the step held to 4 us, the two fast runs and mismatch samples 2, 11, 14, 16 and 21 ran through, while samples 4 and 5 still stopped early in the first OC. The decks now hold the step to 4 us. In the sign-off run (revision 6a465c3) with the 4 us step and the slope clamp every nominal run went through and 5 of the 30 mismatch runs stopped (samples 5, 7, 11, 14 and 19, between 5.1 and 6.1 ms). This limits the exposure, it does not remove the cause: a slow detector transition that the step control does not see, after which Newton fails at every step size.
