@@ -241,5 +241,5 @@ The six stops of the landed circuit were rerun from their run folders (signoff s
 - The message's "cause unrecorded" fits XSPICE's limit on how far an input of a code model may move between iterations (0.1 V by default), which flags non-convergence without naming a device. With that limit lifted (convstep and convabsstep at 1e6), 5 of the 6 traced samples ran through, but over samples 1 to 30 six others stopped (2, 3, 6, 8, 20 and 25), now naming the reference's QA. A 1 kohm and 10 fF filter on the logic's ps_up bridge input let sample 17 through where the same filter on clk, rst_n or in_sc did not, and over samples 1 to 30 it left 9 stopping. Both only move the stops, and neither was kept.
 - Sample 6, rerun with a breakpoint every 20 ns or every 2 ns over the 20 us around its trip, runs through. A tighter step on the first try is enough, so what fails is the first long step over the trip, and every cut after it fails too. In ngspice's OSDI load (read in the source, not instrumented) the compact models are evaluated at the last iterate, which after a rejected step is the failed attempt's last iterate, while the built-in devices predict from their history. That is a likely reason why the cuts do not recover, and it is outside the circuit.
 - Fix: quiet, the NOR's output, carries 4 pF of MIM instead of 24 fF, and fire_n 1 pF. The NOR pulls quiet down at about 1 uA, so over the failing step quiet moves a few hundred mV instead of rail to rail, and its ramp moves enough charge that the step is short again before fire, pk and the phase latches switch. Over the 30 samples at slow every run completes with its phases in order, and with another draw (`--seed 7`, samples 70001 to 70030) also 30 of 30, against 7 of 30 for the landed circuit on that draw. With only quiet at 1 pF 3 of 30 stopped, and with quiet and fire_n at 1 pF 1 of 30 (2 of 30 on the second draw), so the 4 pF was kept.
-- The detector's rows at the five corners (peak_detector bench, schematic): pk_delay 0.142 to 0.191 ms (0.190 ms before, slow_hot), early-extraction level 3.129 to 3.210 V, power 350.7 nW at typ against 349.2 nW.
+- The detector's rows at the five corners (peak_detector bench, schematic): pk_delay 0.140 to 0.191 ms (0.190 ms before, slow_hot), early-extraction level 3.129 to 3.210 V, power 350.7 nW at typ against 349.2 nW.
 - Started from reset (signoff sim of the sequence bench at slow with start=0, code 32, samples 1 to 30, revision f5bb570, outside the sign-off), all 30 runs also complete with their phases in order (SC error at most 0.34 clock). In the `.ci/run` of f5bb570 the low-voltage-yield row is met, 30 of 30.
