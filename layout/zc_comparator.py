@@ -216,10 +216,16 @@ for index, item in enumerate(row):
         box("ThickGateOx", run_start, -0.8, x - 0.2, 26.5)
 row_end = x
 
-# SUBSTRATE TAP
+# SUBSTRATE TAPS
+# A tie below and a tie above the row: pieces may be 25 um wide, and the kit allows 20 um from any
+# part of N+ Activ to a substrate tie (LU.b), so each part lies within 15 um of one of the two.
+# The upper tie sits 0.65 um above the n-wells (NW.f1 asks 0.62 um) and under the first track.
 place("ptap1", {"w": size(row_end + 2.0), "l": "1u"}, -2.0, -3.5)
 via1(-1.5, -3.0)
 terminals.append(("gnd", -1.5, -3.0))
+place("ptap1", {"w": size(row_end + 2.0), "l": "0.3u"}, -2.0, 27.45)
+via1(-1.5, 27.6)
+terminals.append(("gnd", -1.5, 27.6))
 
 # DELAY CAPACITOR
 # The MIM's top plate is the first node, reached through a TopMetal1 tab and a via stack.

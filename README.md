@@ -67,7 +67,7 @@ Rows of the project's own configuration:
 
 The gate stress is the worst |Vgs| or |Vgd| over every sg13_hv device, read at the device terminals. The worst devices are the middle PMOS of the s1 set gate's stack as rst falls at the reset release (slow_high) and M0 with pb below ground (fast), and the other corners stay below 3.3 V. M3's drain junction is forward-biased by 1.18 V at slow and slow_hot between M4 off and M3 on, and the nvc's NMOS by about 0.5 V elsewhere.
 
-The zc_comparator configuration (kind analog) passes DRC with zero errors, LVS, extraction and its two offset rows on the extracted layout, and catches both planted faults (SIGNOFF PASS in the same `.ci/run`, about 3 minutes of wall time). Over those 30 samples at slow the ZCC offset spans -1.90 to 1.43 mV and the ZVC threshold -16.0 to -12.6 mV, with ib from an ideal 50 nA source. With ib fed from bias_mirror as in the top level (`make offset-bias`, 100 samples, extracted, run on revision c09784d outside the sign-off) the sigmas are 1.16 mV (ZCC) and 1.43 mV (ZVC), the ZVC threshold spanning -17.7 to -10.6 mV. Without mismatch the extracted comparator's ZVC threshold is -12.5 mV (fast) to -15.9 mV (slow_high) over the five corners (signoff sim of comparator_offset with no samples, same circuit).
+The zc_comparator configuration (kind analog) passes DRC with zero errors, LVS, extraction and its two offset rows on the extracted layout, and catches both planted faults (SIGNOFF PASS in the same `.ci/run`, about 3 minutes of wall time). Substrate ties run the length of the row below and above the devices, so no N+ Activ lies more than 15 um from a tie, inside the kit's 20 um (LU.b). The sign-off's KLayout deck flags only an N+ Activ shape with no tie within 20 um at all, so that distance was read on the drawn GDS outside the sign-off, by KLayout region arithmetic: no N+ Activ outside the n-wells is left once everything within 15 um of a substrate tie is taken away. Over those 30 samples at slow the ZCC offset spans -1.90 to 1.43 mV and the ZVC threshold -16.0 to -12.6 mV, with ib from an ideal 50 nA source. With ib fed from bias_mirror as in the top level (`make offset-bias`, 100 samples, extracted, run on revision c09784d outside the sign-off) the sigmas are 1.16 mV (ZCC) and 1.43 mV (ZVC), the ZVC threshold spanning -17.7 to -10.6 mV. Without mismatch the extracted comparator's ZVC threshold is -12.5 mV (fast) to -15.9 mV (slow_high) over the five corners (signoff sim of comparator_offset with no samples, same circuit).
 
 Where the energy goes, as shares of the piezo energy at the peak (extraction bench, the lower of the two half-cycles, `loss_*_pct`):
 

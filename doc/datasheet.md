@@ -113,7 +113,7 @@ Rows of the project's own configuration, from the same run:
 | hold_droop (mV) | -1 to 1 at fast | | | | | -0.23, -0.35 | power sense, schematic |
 | bias_copies (%) | -10 to 10 | 2.5 | 0.5 | 0.8 | 3.8 | 3.9 | bias mirror, schematic |
 
-The drawn comparator passes DRC with zero errors and LVS in its own configuration (signoff/zc_comparator.toml, SIGNOFF PASS in the same `.ci/run`, about 3 minutes of wall time). Its ZCC offset (zc high, XROFFSET shorted) and its ZVC threshold (set by the asymmetric load resistors, about -14 mV) are held by separate rows. With ib fed from bias_mirror, as in the top level, 100 samples of the extracted comparator at slow give 1.16 mV (ZCC) and 1.43 mV (ZVC) sigma (`make offset-bias` on revision c09784d, outside the sign-off). The gate stress and low-voltage yield rows are not met, and both are described under Known limits. The logic synthesizes to 474 kit cells and draws 0.20 uW at typ by `rtl/logic_power.sh`; through the stock OpenROAD flow it is 623 cells on a 185 um square die, routed with no violation (the chip-level density rules are left to the top, which fills the die).
+The drawn comparator passes DRC with zero errors and LVS in its own configuration (signoff/zc_comparator.toml, SIGNOFF PASS in the same `.ci/run`, about 3 minutes of wall time). Substrate ties below and above the device row keep every part of its N+ Activ within 15 um of a tie, inside the kit's 20 um (LU.b, read on the drawn GDS outside the sign-off, whose deck flags only Activ shapes with no tie within 20 um at all). Its ZCC offset (zc high, XROFFSET shorted) and its ZVC threshold (set by the asymmetric load resistors, about -14 mV) are held by separate rows. With ib fed from bias_mirror, as in the top level, 100 samples of the extracted comparator at slow give 1.16 mV (ZCC) and 1.43 mV (ZVC) sigma (`make offset-bias` on revision c09784d, outside the sign-off). The gate stress row is not met, and is described under Known limits. The logic synthesizes to 474 kit cells and draws 0.20 uW at typ by `rtl/logic_power.sh`; through the stock OpenROAD flow it is 623 cells on a 185 um square die, routed with no violation (the chip-level density rules are left to the top, which fills the die).
 
 ## Efficiency against peak voltage
 

@@ -243,3 +243,6 @@ The six stops of the landed circuit were rerun from their run folders (signoff s
 - Fix: quiet, the NOR's output, carries 4 pF of MIM instead of 24 fF, and fire_n 1 pF. The NOR pulls quiet down at about 1 uA, so over the failing step quiet moves a few hundred mV instead of rail to rail, and its ramp moves enough charge that the step is short again before fire, pk and the phase latches switch. Over the 30 samples at slow every run completes with its phases in order, and with another draw (`--seed 7`, samples 70001 to 70030) also 30 of 30, against 7 of 30 for the landed circuit on that draw. With only quiet at 1 pF 3 of 30 stopped, and with quiet and fire_n at 1 pF 1 of 30 (2 of 30 on the second draw), so the 4 pF was kept.
 - The detector's rows at the five corners (peak_detector bench, schematic): pk_delay 0.140 to 0.191 ms (0.190 ms before, slow_hot), early-extraction level 3.129 to 3.210 V, power 350.7 nW at typ against 349.2 nW.
 - Started from reset (signoff sim of the sequence bench at slow with start=0, code 32, samples 1 to 30, revision f5bb570, outside the sign-off), all 30 runs also complete with their phases in order (SC error at most 0.34 clock). In the `.ci/run` of f5bb570 the low-voltage-yield row is met, 30 of 30.
+
+## Comparator layout: N+ Activ beyond 20 um of a substrate tie (zc_comparator)
+The drawn comparator had one substrate tie, a strip below the device row, and its widest NMOS pieces reach 20 um up, so the tops of the five 20 um pieces lay up to 22.5 um from it, beyond the kit's 20 um from any part of N+ Activ to a substrate tie (LU.b). The sign-off's KLayout deck flags only an N+ Activ shape with no tie within 20 um at all, so its DRC passed. Fix: a second tie strip along the top of the row, 0.65 um above the n-wells and under the first track, tied to gnd beside the lower tie's via. On the drawn GDS (KLayout region arithmetic, outside the sign-off) no N+ Activ outside the n-wells lies more than 15 um from a tie. The added strip adds 8 fF of extracted wiring capacitance (978 fF in all, 0.24 fF of it on stage1), and the offset rows are unchanged (0.81 and 0.96 mV, signoff run of signoff/zc_comparator.toml). With the two ties joined through the substrate, leaving out the lower tie's Via1 no longer breaks the layout, so the planted layout fault now leaves out the via stack on the delay capacitor's top plate, which LVS catches.
