@@ -23,7 +23,7 @@ In EXT the piezo is emptied through the nvc, M1 (16 mm PMOS) and M1N (8 mm NMOS)
 
 ## Results
 
-The figures below come from the `.ci/run` of revision f5bb570 on a clean clone with ../shared beside it (8 cores): exit 0, make test 212 passed, SIGNOFF OPEN for ssece (32 of 33 spec items; gate_stress fails and is on signoff/pending; both planted faults caught) and SIGNOFF PASS for zc_comparator, 27.3 minutes and 159 CPU-minutes (9,476 s user and 70 s system by /usr/bin/time). The model figures come from the model with the parameters that the model bench measured at each corner in that run. The drawn comparator is simulated from its extracted netlist and every other block from its schematic. A dash marks a corner where the row is not set.
+The figures below come from the `.ci/run` of revision ec421af on a clean clone with ../shared beside it (8 cores): exit 0, make test 212 passed, SIGNOFF OPEN for ssece (32 of 33 spec items; gate_stress fails and is on signoff/pending; both planted faults caught) and SIGNOFF PASS for zc_comparator, 37.3 minutes and 227 CPU-minutes (13,495 s user and 102 s system by /usr/bin/time). The model figures come from the model with the parameters that the model bench measured at each corner in that run. The drawn comparator is simulated from its extracted netlist and every other block from its schematic. A dash marks a corner where the row is not set.
 
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
@@ -51,11 +51,11 @@ Rows of the project's own configuration:
 | row | limit | typ | slow | slow_hot | slow_high | fast |
 |---|---|---|---|---|---|---|
 | gate_stress (V), every sg13_hv device | <= 3.3 | 3.20 | 3.25 | 3.21 | 4.01 | 3.59 |
-| zvc_chain (ns), ZVC to M2 on and M1N, M4 off | <= 40 | 29.1 | 25.6 | 28.7 | 32.5 | 29.2 |
+| zvc_chain (ns), ZVC to M2 on and M1N, M4 off | <= 40 | 29.2 | 25.6 | 28.8 | 32.5 | 29.3 |
 | startup (forced EXT, forced TR, code 64) | 1 | 1, 1 | 1, 1 | - | - | - |
 | startup_current (mA) | <= 10 | 0.0004, 0.50 | 0.0005, 0.43 | - | - | - |
-| zvc_delay (ns), comparator alone, extracted | <= 20 | 11.2 | 12.4 | 12.5 | 15.1 | 18.1 |
-| zcc_error (mV), extracted | -2 to 2 | 0.53 | 0.53 | 0.51 | 0.90 | 0.30 |
+| zvc_delay (ns), comparator alone, extracted | <= 20 | 11.2 | 12.4 | 12.5 | 15.2 | 18.2 |
+| zcc_error (mV), extracted | -2 to 2 | 0.53 | 0.54 | 0.51 | 0.91 | 0.31 |
 | early_extraction_level (V) | 3.05 to 3.25 | 3.170 | 3.129 | 3.129 | 3.168 | 3.210 |
 | early_extraction_level_mismatch (V), 30 samples | 3.05 to 3.25 | - | - | 3.098 to 3.152 | - | - |
 | pk_delay (ms), 2.9 V and 1.0 V peaks | <= 0.2 | 0.163 | 0.156 | 0.191 | 0.163 | 0.172 |
@@ -67,7 +67,7 @@ Rows of the project's own configuration:
 
 The gate stress is the worst |Vgs| or |Vgd| over every sg13_hv device, read at the device terminals. The worst devices are the middle PMOS of the s1 set gate's stack as rst falls at the reset release (slow_high) and M0 with pb below ground (fast), and the other corners stay below 3.3 V. M3's drain junction is forward-biased by 1.18 V at slow and slow_hot between M4 off and M3 on, and the nvc's NMOS by about 0.5 V elsewhere.
 
-The zc_comparator configuration (kind analog) passes DRC with zero errors, LVS, extraction and its two offset rows on the extracted layout, and catches both planted faults (SIGNOFF PASS in the same `.ci/run`, about 3 minutes of wall time). Substrate ties run the length of the row below and above the devices, so no N+ Activ lies more than 15 um from a tie, inside the kit's 20 um (LU.b). The sign-off's KLayout deck flags only an N+ Activ shape with no tie within 20 um at all, so that distance was read on the drawn GDS outside the sign-off, by KLayout region arithmetic: no N+ Activ outside the n-wells is left once everything within 15 um of a substrate tie is taken away. Over those 30 samples at slow the ZCC offset spans -1.90 to 1.43 mV and the ZVC threshold -16.0 to -12.6 mV, with ib from an ideal 50 nA source. With ib fed from bias_mirror as in the top level (`make offset-bias`, 100 samples, extracted, run on revision c09784d outside the sign-off) the sigmas are 1.16 mV (ZCC) and 1.43 mV (ZVC), the ZVC threshold spanning -17.7 to -10.6 mV. Without mismatch the extracted comparator's ZVC threshold is -12.5 mV (fast) to -15.9 mV (slow_high) over the five corners (signoff sim of comparator_offset with no samples, same circuit).
+The zc_comparator configuration (kind analog) passes DRC with zero errors, LVS, extraction and its two offset rows on the extracted layout, and catches both planted faults (SIGNOFF PASS in the same `.ci/run`, about 4 minutes of wall time). Substrate ties run the length of the row below and above the devices, so no N+ Activ lies more than 15 um from a tie, inside the kit's 20 um (LU.b). The sign-off's KLayout deck flags only an N+ Activ shape with no tie within 20 um at all, so that distance was read on the drawn GDS outside the sign-off, by KLayout region arithmetic: no N+ Activ outside the n-wells is left once everything within 15 um of a substrate tie is taken away. Over those 30 samples at slow the ZCC offset spans -1.90 to 1.43 mV and the ZVC threshold -16.0 to -12.6 mV, with ib from an ideal 50 nA source. With ib fed from bias_mirror as in the top level (`make offset-bias`, 100 samples, extracted, run on revision c09784d outside the sign-off) the sigmas are 1.16 mV (ZCC) and 1.43 mV (ZVC), the ZVC threshold spanning -17.7 to -10.6 mV. Without mismatch the extracted comparator's ZVC threshold is -12.5 mV (fast) to -15.9 mV (slow_high) over the five corners (signoff sim of comparator_offset with no samples, same circuit).
 
 Where the energy goes, as shares of the piezo energy at the peak (extraction bench, the lower of the two half-cycles, `loss_*_pct`):
 
@@ -99,7 +99,7 @@ The model bench measures the model's parameters at each corner and then runs the
 | residual at the ZVC (V) | 0.70 | 0.76 | 0.73 | 0.75 | 0.62 |
 | EXT, TR path resistance besides the inductor (ohm) | 4.7, 2.4 | 6.3, 4.5 | 6.8, 5.4 | 4.9, 1.9 | 4.3, 1.7 |
 | R(M2) (ohm) | 1.39 | 2.28 | 2.95 | 1.12 | 1.25 |
-| comparator and latch delay (ns), offset (mV) | 27.1, -1.19 | 20.4, -1.36 | 22.6, -1.63 | 32.6, -1.58 | 29.8, -1.03 |
+| comparator and latch delay (ns), offset (mV) | 27.2, -1.20 | 20.4, -1.36 | 22.6, -1.63 | 32.7, -1.58 | 29.8, -1.03 |
 | OC leakage from vrec (nS) | 1.1 | 0.26 | 4.3 | 0.26 | 57.9 |
 | sense offset, nominal and sigma over 5 seeds (mV) | 0.13, 1.52 | 0.13, 1.36 | 0.13, 1.73 | 0.13, 1.36 | -0.13, 1.73 |
 | sense noise per strobe (uV rms, .noise estimate) | 10.1 | 10.1 | 12.3 | 8.6 | 10.6 |
@@ -116,29 +116,29 @@ The sequence bench's default start (start 3) runs at a reduced drive whose settl
 
 ## CPU
 
-The table gives the seconds of each run of each bench in the `.ci/run` of revision f5bb570, read as the wall time of its run folder (first to last file written). Every ngspice run is single-threaded, so these are close to its CPU time, and the flow runs on two threads. That `.ci/run` took 159 CPU-minutes (9,476 s user and 70 s system by /usr/bin/time) and 27.3 minutes on 8 cores, with nothing else running. The `.ci/run` of b0e57e6 took 181 CPU-minutes on the same kind of machine, with the runs of every whole-circuit bench 10 to 40 % longer, and the circuit of c09784d took 444 CPU-minutes and 74.6 minutes on a machine about half as fast per time point, so the figure follows the machine and its load. The 200 CPU-minutes that the whole run should stay within hold on this machine but were not shown on the slower one, where two cores would not finish inside CI's 120 minutes (signoff/pending, ci-cpu_budget).
+The table gives the seconds of each run of each bench in the `.ci/run` of revision ec421af, read as the wall time of its run folder (first to last file written). Every ngspice run is single-threaded, so these are close to its CPU time, and the flow runs on two threads. That `.ci/run` took 227 CPU-minutes (13,495 s user and 102 s system by /usr/bin/time) and 37.3 minutes on 8 cores, with nothing else running, over the 200 CPU-minutes that keep two cores inside CI's 120 minutes (signoff/pending, ci-cpu_budget). The `.ci/run` of f5bb570, whose circuit differs only by the comparator's upper substrate tie, took 159 CPU-minutes and 27.3 minutes on the same kind of machine. Each bench's runs here were 1.2 to 1.8 times as long as in that run, the Icarus logic bench and the OpenROAD flow among them, which the tie does not touch, and the switching bench at typ took 110 s of CPU on either revision, run side by side on this machine after the `.ci/run` (signoff sim, one thread each). The figure follows the machine: b0e57e6 took 181 CPU-minutes, and the circuit of c09784d 444 CPU-minutes and 74.6 minutes on a machine about half as fast per time point.
 
 The settled starts cut the simulated time: a low-voltage-yield or SC-length run covers 3.3 ms instead of 15 to 17 ms, the extraction and controller-power runs 19.8 ms instead of 29.4 ms, and the model bench's power-path run 0.95 ms instead of 10 ms. On the machine of the c09784d run a run from reset at typ and code 64 took 15,018 time points and 496 s of CPU, 33 ms a point against the 20 ms that the review measured for the run of 549bf42. The agreement bench makes two transistor runs (the 0.95 ms fit at 2.2 V and the whole 2.8 V deck), and the swapped-sense fault reruns the model bench at five corners.
 
 | bench | runs in the sign-off | seconds per run | sign-off total (min) |
 |---|---|---|---|
-| extraction (19.8 ms from the open circuit) | 5 | 246 to 265 | 21 |
-| sequence from reset (15 to 17 ms, sequence rows) | 10 | 138 to 161 | 25 |
-| sequence from the forced EXT and TR states (start-up rows) | 4 | 146 to 152 | 10 |
-| sequence from the settled open circuit (3.3 ms, 5 nominal and 30 mismatch runs) | 35 | 54 to 60 | 33 |
-| switching | 5 | 60 to 69 | 5 |
-| tracking | 2 | 92 | 3 |
-| controller_power (19.8 ms) | 1 | 194 | 3 |
-| model (0.95 ms of the extraction deck, block runs, the model) | 5 | 213 to 224 | 18 |
-| agreement (0.95 ms fit at 2.2 V, the whole extraction deck, block runs, the model at typ) | 1 | 400 | 7 |
-| logic (Icarus) | 1 | 9 | 0.2 |
-| flow (OpenROAD, two threads) | 1 | 116 wall | 2 |
-| comparator_offset (30 samples at slow, extracted) | 30 | 10 to 18 | 7 |
-| comparator_timing, peak_detector (with 30 samples), peak_detector_startup, power_sense, bias_mirror | 51 | 0 to 15 | 5 |
-| faults: sense_inputs_swapped (model at five corners) and step_never_halves (logic) | | | 7 wall |
-| signoff/zc_comparator.toml (DRC, LVS, extraction, offset_sigma and offset_sigma_zvc, two faults) | | | 3 wall |
+| extraction (19.8 ms from the open circuit) | 5 | 336 to 369 | 30 |
+| sequence from reset (15 to 17 ms, sequence rows) | 10 | 183 to 226 | 34 |
+| sequence from the forced EXT and TR states (start-up rows) | 4 | 222 to 231 | 15 |
+| sequence from the settled open circuit (3.3 ms, 5 nominal and 30 mismatch runs) | 35 | 65 to 94 | 45 |
+| switching | 5 | 101 to 108 | 9 |
+| tracking | 2 | 134 to 137 | 5 |
+| controller_power (19.8 ms) | 1 | 306 | 5 |
+| model (0.95 ms of the extraction deck, block runs, the model) | 5 | 326 to 354 | 28 |
+| agreement (0.95 ms fit at 2.2 V, the whole extraction deck, block runs, the model at typ) | 1 | 599 | 10 |
+| logic (Icarus) | 1 | 16 | 0.3 |
+| flow (OpenROAD, two threads) | 1 | 166 wall | 3 |
+| comparator_offset (30 samples at slow, extracted) | 30 | 12 to 28 | 10 |
+| comparator_timing, peak_detector (with 30 samples), peak_detector_startup, power_sense, bias_mirror | 51 | 0 to 18 | 8 |
+| faults: sense_inputs_swapped (model at five corners) and step_never_halves (logic) | | | 10 wall |
+| signoff/zc_comparator.toml (DRC, LVS, extraction, offset_sigma and offset_sigma_zvc, two faults) | | | 4 wall |
 
-The model's own CPU is about 22 s a corner (`model/figures.py`: the 256-code sweeps at 52, 53 and 56 Hz, three 500-period searches a frequency, the 53 Hz case and the 17,000-period frequency step); the rest of the model bench is the 0.95 ms extraction run and the block runs (about 4 minutes of power-sense ladders over five seeds at the load of the c09784d run). The bench clock has tanh edges and one breakpoint after each rising edge, and the decks hold the step to 4 us. Switching events set the CPU: each phase-latch flip with its decode and drivers takes 600 to 1,200 time points.
+The model's own CPU is 18 to 21 s a corner in the ec421af run (`model/figures.py`: the 256-code sweeps at 52, 53 and 56 Hz, three 500-period searches a frequency, the 53 Hz case and the 17,000-period frequency step); the rest of the model bench is the 0.95 ms extraction run and the block runs (about 4 minutes of power-sense ladders over five seeds at the load of the c09784d run). The bench clock has tanh edges and one breakpoint after each rising edge, and the decks hold the step to 4 us. Switching events set the CPU: each phase-latch flip with its decode and drivers takes 600 to 1,200 time points.
 
 Every row that is not met is on `signoff/pending` with its reason, and `doc/failures.md` keeps the design failures and each attempt at a missed limit.
 

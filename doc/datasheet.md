@@ -73,7 +73,7 @@ The search compares settled peaks. In the last OC of a window one sample-hold of
 
 ## Results
 
-The figures below come from the `.ci/run` of revision f5bb570 on a clean clone (exit 0, make test 212 passed, SIGNOFF OPEN for ssece (32 of 33 spec items; gate_stress fails and is on signoff/pending; both planted faults caught) and SIGNOFF PASS for zc_comparator, 27.3 minutes and 159 CPU-minutes (9,476 s user and 70 s system by /usr/bin/time)), as quoted in the README. Whole-circuit rows come from transistors with schematic blocks and the extracted comparator, comparator rows from the extracted comparator alone, block rows from the block's schematic, and model rows from the model with the parameters that the model bench measured at each corner.
+The figures below come from the `.ci/run` of revision ec421af on a clean clone (exit 0, make test 212 passed, SIGNOFF OPEN for ssece (32 of 33 spec items; gate_stress fails and is on signoff/pending; both planted faults caught) and SIGNOFF PASS for zc_comparator, 37.3 minutes and 227 CPU-minutes (13,495 s user and 102 s system by /usr/bin/time)), as quoted in the README. Whole-circuit rows come from transistors with schematic blocks and the extracted comparator, comparator rows from the extracted comparator alone, block rows from the block's schematic, and model rows from the model with the parameters that the model bench measured at each corner.
 
 | row | limit | typ | slow | slow_hot | slow_high | fast | source |
 |---|---|---|---|---|---|---|---|
@@ -99,11 +99,11 @@ Rows of the project's own configuration, from the same run:
 | row | limit | typ | slow | slow_hot | slow_high | fast | source |
 |---|---|---|---|---|---|---|---|
 | gate_stress (V) | <= 3.3 | 3.20 | 3.25 | 3.21 | 4.01 | 3.59 | switching bench, every sg13_hv device |
-| zvc_chain (ns) | <= 40 | 29.1 | 25.6 | 28.7 | 32.5 | 29.2 | switching bench |
+| zvc_chain (ns) | <= 40 | 29.2 | 25.6 | 28.8 | 32.5 | 29.3 | switching bench |
 | startup (forced EXT, forced TR) | 1 | 1, 1 | 1, 1 | | | | sequence bench |
 | startup_current (mA) | <= 10 | 0.0004, 0.50 | 0.0005, 0.43 | | | | sequence bench |
-| zvc_delay (ns) | <= 20 | 11.2 | 12.4 | 12.5 | 15.1 | 18.1 | comparator, extracted |
-| zcc_error (mV) | -2 to 2 | 0.53 | 0.53 | 0.51 | 0.90 | 0.30 | comparator, extracted |
+| zvc_delay (ns) | <= 20 | 11.2 | 12.4 | 12.5 | 15.2 | 18.2 | comparator, extracted |
+| zcc_error (mV) | -2 to 2 | 0.53 | 0.54 | 0.51 | 0.91 | 0.31 | comparator, extracted |
 | early_extraction_level (V) | 3.05 to 3.25 | 3.170 | 3.129 | 3.129 | 3.168 | 3.210 | peak detector, schematic |
 | early_extraction_level_mismatch (V), 30 samples | 3.05 to 3.25 | | | 3.098 to 3.152 | | | peak detector, schematic |
 | pk_delay (ms), 2.9 V and 1.0 V peaks | <= 0.2 | 0.163 | 0.156 | 0.191 | 0.163 | 0.172 | peak detector, schematic |
@@ -113,7 +113,7 @@ Rows of the project's own configuration, from the same run:
 | hold_droop (mV) | -1 to 1 at fast | | | | | -0.23, -0.35 | power sense, schematic |
 | bias_copies (%) | -10 to 10 | 2.5 | 0.5 | 0.8 | 3.8 | 3.9 | bias mirror, schematic |
 
-The drawn comparator passes DRC with zero errors and LVS in its own configuration (signoff/zc_comparator.toml, SIGNOFF PASS in the same `.ci/run`, about 3 minutes of wall time). Substrate ties below and above the device row keep every part of its N+ Activ within 15 um of a tie, inside the kit's 20 um (LU.b, read on the drawn GDS outside the sign-off, whose deck flags only Activ shapes with no tie within 20 um at all). Its ZCC offset (zc high, XROFFSET shorted) and its ZVC threshold (set by the asymmetric load resistors, about -14 mV) are held by separate rows. With ib fed from bias_mirror, as in the top level, 100 samples of the extracted comparator at slow give 1.16 mV (ZCC) and 1.43 mV (ZVC) sigma (`make offset-bias` on revision c09784d, outside the sign-off). The gate stress row is not met, and is described under Known limits. The logic synthesizes to 474 kit cells and draws 0.20 uW at typ by `rtl/logic_power.sh`; through the stock OpenROAD flow it is 623 cells on a 185 um square die, routed with no violation (the chip-level density rules are left to the top, which fills the die).
+The drawn comparator passes DRC with zero errors and LVS in its own configuration (signoff/zc_comparator.toml, SIGNOFF PASS in the same `.ci/run`, about 4 minutes of wall time). Substrate ties below and above the device row keep every part of its N+ Activ within 15 um of a tie, inside the kit's 20 um (LU.b, read on the drawn GDS outside the sign-off, whose deck flags only Activ shapes with no tie within 20 um at all). Its ZCC offset (zc high, XROFFSET shorted) and its ZVC threshold (set by the asymmetric load resistors, about -14 mV) are held by separate rows. With ib fed from bias_mirror, as in the top level, 100 samples of the extracted comparator at slow give 1.16 mV (ZCC) and 1.43 mV (ZVC) sigma (`make offset-bias` on revision c09784d, outside the sign-off). The gate stress row is not met, and is described under Known limits. The logic synthesizes to 474 kit cells and draws 0.20 uW at typ by `rtl/logic_power.sh`; through the stock OpenROAD flow it is 623 cells on a 185 um square die, routed with no violation (the chip-level density rules are left to the top, which fills the die).
 
 ## Efficiency against peak voltage
 
@@ -177,7 +177,7 @@ The ZVC/ZCC comparator is the drawn block (`layout/zc_comparator.py`, `make layo
 The items below are open on signoff/pending.
 
 - Gate stress is above the 3.3 V rating at two corners. At slow_high the middle PMOS of the s1 set gate's stack sees 4.01 V after rst falls at the reset release, and at fast M0 sees 3.59 V with pb below ground and its gate at vout (switching bench, third attempt). The other corners stay at 3.20 to 3.25 V (`.ci/run` of f5bb570).
-- The whole `.ci/run` takes 159 CPU-minutes (27.3 minutes on 8 cores, revision f5bb570), within the 200 that keep CI inside 120 minutes on two cores, but an earlier circuit took 444 CPU-minutes on a machine about half as fast per time point (revision c09784d, README, CPU). The sequence bench takes the largest share, and the switching events set the CPU.
+- The whole `.ci/run` took 227 CPU-minutes (37.3 minutes on 8 cores, revision ec421af), over the 200 that keep CI inside 120 minutes on two cores. On the same kind of machine f5bb570, whose circuit differs only by the comparator's upper substrate tie, took 159 CPU-minutes, and an earlier circuit took 444 CPU-minutes on a machine about half as fast per time point (revision c09784d); the figure follows the machine (README, CPU). The sequence bench takes the largest share, and the switching events set the CPU.
 - The SC length follows the phase of the vibration against the clock, so two compared peaks at the same code can follow short circuits that differ by up to one clock. The model gives a decision error of 1.03 to 1.22 % of the divided peak at the 52 Hz optimum, above the 0.5 % static budget. Calibration still reaches 97 % of the optimum, and a prescaler restarted at SC entry is the planned fix.
 - The power sense's random offset is 1.36 to 1.73 mV sigma over five seeds (model bench), against a 1.5 mV budget, after its resize from 13 mV (doc/failures.md).
 - A step of the vibration frequency from 52 to 56 Hz lands inside the 1024-window hold, so the model takes about 16,500 periods to come back within 90 % of the new optimum.
