@@ -246,3 +246,6 @@ The six stops of the landed circuit were rerun from their run folders (signoff s
 
 ## Comparator layout: N+ Activ beyond 20 um of a substrate tie (zc_comparator)
 The drawn comparator had one substrate tie, a strip below the device row, and its widest NMOS pieces reach 20 um up, so the tops of the five 20 um pieces lay up to 22.5 um from it, beyond the kit's 20 um from any part of N+ Activ to a substrate tie (LU.b). The sign-off's KLayout deck flags only an N+ Activ shape with no tie within 20 um at all, so its DRC passed. Fix: a second tie strip along the top of the row, 0.65 um above the n-wells and under the first track, tied to gnd beside the lower tie's via. On the drawn GDS (KLayout region arithmetic, outside the sign-off) no N+ Activ outside the n-wells lies more than 15 um from a tie. The added strip adds 8 fF of extracted wiring capacitance (978 fF in all, 0.24 fF of it on stage1), and the offset rows are unchanged (0.81 and 0.96 mV, signoff run of signoff/zc_comparator.toml). With the two ties joined through the substrate, leaving out the lower tie's Via1 no longer breaks the layout, so the planted layout fault now leaves out the via stack on the delay capacitor's top plate, which LVS catches.
+
+## Layout build failing when two run at once (zc_comparator faults)
+In one `.ci/run` the build of the comparator_missing_via copy (`make -B layout`) stopped in the kit's PCell library with "No such file or directory: '/tmp/bondpad_code_pre.py'", so the fault counted as not caught. The library writes each preprocessed PCell module under a fixed name in the temporary folder and deletes it once loaded, and the sign-off builds its two fault copies at once, so one KLayout run can delete the file that the other is about to load. Three copies built at once, eight times over, failed once in 24 builds this way. Fix: mk/layout.mk gives each KLayout run a temporary folder of its own (TMPDIR from mktemp, removed on exit); three copies built at once sixteen times over then gave 48 builds without a failure.
